@@ -8,6 +8,7 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
 export KIT
+SHELL := /bin/bash
 
 LIBRARY := $(wildcard tech/*.tcl) $(wildcard magic/*.tcl)
 
@@ -59,7 +60,19 @@ rebuild:
 signoff:
 	$(SIGNOFF) run signoff/stlib.toml
 
-check: test rebuild pincheck signoff
+# each step prints its time; a failing step stops the check with its status
+define timed
+	@start=$$(date +%s%N); status=0; $(2) || status=$$?; \
+	elapsed=$$(( ($$(date +%s%N) - start) / 100000000 )); \
+	printf 'time: %-10s %d.%d s\n' '$(1)' $$(( elapsed / 10 )) $$(( elapsed % 10 )); \
+	exit $$status
+endef
+
+check:
+	$(call timed,tests,$(MAKE) --no-print-directory test)
+	$(call timed,rebuild,$(MAKE) --no-print-directory rebuild)
+	$(call timed,pincheck,$(MAKE) --no-print-directory pincheck)
+	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:
 	rm -rf build
