@@ -42,12 +42,15 @@ proc main {cell} {
     if {![regexp {^st_[a-z0-9]+_[0-9]+$} $cell] || ![file isdirectory $folder]} {
         fail "unknown cell '$cell' (no folder cells/$cell)"
     }
-    foreach file [list $cell.tcl sizes.tcl] {
+    foreach file [list $cell.tcl $cell.spice sizes.tcl] {
         if {![file readable [file join $folder $file]]} {
             fail "cell $cell has no $file"
         }
     }
-    if {[catch {sizes::load [file join $folder sizes.tcl]} message]} {
+
+    # the generator reads the same sizes as the schematic, no more, no less
+    set template [file join $folder $cell.spice]
+    if {[catch {sizes::for_cell $template [file join $folder sizes.tcl]} message]} {
         fail $message
     }
 

@@ -80,6 +80,9 @@ proc lefpass::run {path cell} {
     }
 
     # size on the site, full row height
+    if {$size eq "" || ![string is double -strict [lindex $size 0]] || ![string is double -strict [lindex $size 1]]} {
+        error "no readable SIZE"
+    }
     if {$site ne $::plan::site} {
         error "site is '$site', not $::plan::site"
     }

@@ -9,17 +9,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 
 proc fill {template_path sizes_path output} {
-    if {![file readable $template_path]} {
-        error "schematic template $template_path is missing"
-    }
+    set table [sizes::for_cell $template_path $sizes_path]
     set file [open $template_path]
     set text [read $file]
     close $file
-
-    set names [lsort -unique [regexp -all -inline -- {\{[A-Za-z_][A-Za-z0-9_]*\}} $text]]
-    set names [lmap name $names {string range $name 1 end-1}]
-    set table [sizes::load $sizes_path]
-    sizes::require $table $names $sizes_path
 
     set map {}
     dict for {name value} $table {

@@ -53,3 +53,23 @@ proc sizes::require {table required path} {
         }
     }
 }
+
+# size names that a schematic template uses, as {name} placeholders
+proc sizes::template_names {path} {
+    if {![file readable $path]} {
+        error "schematic template $path is missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set names [regexp -all -inline -- {\{[A-Za-z_][A-Za-z0-9_]*\}} $text]
+    return [lsort -unique [lmap name $names {string range $name 1 end-1}]]
+}
+
+# the table of a cell, holding exactly the sizes its template uses
+proc sizes::for_cell {template_path sizes_path} {
+    set table [load $sizes_path]
+    require $table [template_names $template_path] $sizes_path
+    return $table
+}
+
