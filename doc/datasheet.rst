@@ -1,0 +1,192 @@
+===========================
+orrery-slice cell library
+===========================
+
+1 The library
+=============
+
+orrery-slice is a library of single-track asynchronous cells for the IHP
+SG13G2 process. Every cell is a full-custom bit slice on the kit's CoreSite,
+drawn by a Tcl generator in Magic with the kit's own technology file, so that
+slices abut the kit's sg13g2_stdcell gates and are placed and routed with them
+in OpenROAD. Each slice is extracted and simulated in ngspice at the two
+corners of the kit's typical and slow Liberty.
+
+The corners are listed below. They are the specification's, given in
+signoff/stlib.limits.toml.
+
+====== ======= ======= ============
+corner models  VDD     temperature
+====== ======= ======= ============
+tt     mos_tt  1.20 V  25 C
+ss     mos_ss  1.08 V  125 C
+====== ======= ======= ============
+
+The cells drawn so far are st_c2_1, st_ac2_1, st_tap_1 and st_fill_1. The
+single-track buffers, GasP stage, completion detectors and the remaining
+C-element follow, and every one of them stands on signoff/pending until it is
+built.
+
+2 Slice plan
+============
+
+2.1 Row, rails and tracks
+-------------------------
+
+The constants below are held once in tech/slice.tcl, which the generators,
+the LEF pass and the pin check all read.
+
+================= ========================================== ==============================================
+item              value                                      reason
+================= ========================================== ==============================================
+height            3.78 um, 9 Metal1 tracks of 0.42 um        equal to the kit's CoreSite
+width             a multiple of the 0.48 um site             placement on CoreSite
+rails             Metal1, 0.44 um wide, centred on y = 0     rails merge with the neighbours' in a row and
+                  and y = 3.78                               across flipped rows
+Metal1 tracks     horizontal, y = 0.42 k, signal pins on     a Via1 pad on k = 1 or 8 lies within 0.12 um of
+                  k = 2 to 7                                 a rail, against M1.b (0.18) and M1.e (0.22)
+Metal2 tracks     vertical, x = 0.48 k, pins on interior     the technology LEF's Metal2 pitch and offset
+                  tracks
+NWell             y 1.75 to 4.17, x -0.24 to width + 0.24    merges with the kit's wells in a row and with
+                                                             the flipped row above
+pSD               PMOS band, x -0.07 to width + 0.07,        Magic derives pSD from diffusion, and the
+                  y 1.76 to 3.60, from one Magic mask hint   derived edges left pSD.b notches against kit
+                                                             cells
+ties              p+ under VSS and n+ under VDD across the   the kit's cells tie their wells in every cell,
+                  width, Activ y -0.15 to 0.15 and 3.63 to   and contacts on site centres keep Cnt.b to any
+                  3.93, contacts at x = 0.24 + 0.48 k        neighbour
+pins              Metal1 shape holding a Via1 pad            every pin reachable on Metal1 and on Metal2
+                  (0.29 x 0.21 um) centred on a Metal2
+                  track and a Metal1 track k = 2 to 7, and
+                  a 0.20 x 0.72 um Metal2 stub on that
+                  track (M2.a, M2.d)
+================= ========================================== ==============================================
+
+A block's core origin must sit on a multiple of 0.48 um in x and 0.42 um in
+y, or the slice pins fall between the block's tracks.
+
+2.2 Device bands
+----------------
+
+The generators place transistors in two bands and route their gates through
+a gap between them. The values are held in magic/slice.tcl.
+
+=========================== ================ ==============================================
+item                        value            reason
+=========================== ================ ==============================================
+NMOS diffusion              from y = 0.48    nFET 0.30 um from the tie's pSD (pSD.j)
+NMOS diffusion, highest top y = 1.44         N-diffusion 0.31 um from NWell (NW.d)
+PMOS diffusion              up to y = 3.30   pFET 0.33 um from the n tie (pSD.i, pSD.d1)
+PMOS diffusion, lowest foot y = 2.32         0.14 um from a poly contact on the upper gap row
+gap rows for poly contacts  y = 1.68, 2.10   Metal1 tracks k = 4 and 5, so gap wires can
+                                             carry pin pads
+NMOS contacts               y 0.55 to 1.345  clear of a Via1 pad on the lower gap row
+PMOS contacts               y 2.435 to 3.23  clear of a Via1 pad on the upper gap row
+=========================== ================ ==============================================
+
+NMOS diffusions are aligned at their foot and PMOS diffusions at their top,
+so a narrow device leaves the gap wider. Where a contact's diffusion is
+taller than the gate beside it, the gate moves 0.03 um further from the
+contact, so that the step in the diffusion keeps Gat.d from the poly.
+
+2.3 Traps in the kit and in Magic
+---------------------------------
+
+The following must be kept by every generator.
+
+- Well ties are drawn with Magic's ``psd`` and ``nsd`` and their ``psc`` and
+  ``nsc`` contacts. Magic's ``ptap`` and ``ntap`` extract as devices, and
+  ``ntap`` puts nBuLay over the whole well, after which every PMOS reads
+  back as a pnpMPA.
+- The boundary comes from ``property FIXED_BBOX [box values]`` with the box
+  set in microns. Other forms of the value were read as a scaled boundary.
+- Magic 8.3.629 applies only the first rectangle of a ``MASKHINTS_PSD``
+  property and saves it without its values, so sign-off reads the GDS that
+  the generator writes in the same session, never the .mag.
+- Magic's drawn ``via1`` must be 0.20 um square to hold a 0.19 um cut. A
+  0.19 um drawn via passes Magic's own check and writes no cut.
+- st_tap_1 carries no pSD hint, because the hint would dope its n+ column
+  p-type.
+- Magic writes the poly of every net into the LEF abstract. The LEF pass
+  keeps Metal1 and Metal2 only.
+
+3 Cells
+=======
+
+3.1 Cell list
+-------------
+
+The cells drawn so far are listed below. Areas are the figures
+CELL.area_um2 of the sign-off run of 2026-12-22 (``signoff run
+signoff/stlib.toml``, signoff 1.6c), which equal the boundary.
+
+========= =========================================== ========= ===== ============== =========
+cell      function                                    ports     sites size (um)      area um2
+========= =========================================== ========= ===== ============== =========
+st_c2_1   two-input C-element with staticizer         A B Y     7     3.36 x 3.78    12.701
+st_ac2_1  asymmetric C-element, P gates the rise of Y A P Y     7     3.36 x 3.78    12.701
+st_tap_1  well and substrate tap                      none      2     0.96 x 3.78    3.629
+st_fill_1 filler with rail ties                       none      1     0.48 x 3.78    1.814
+========= =========================================== ========= ===== ============== =========
+
+Every cell also has the rails VDD and VSS. The pins of both C-elements sit
+on the tracks below.
+
+===== ============== ==============
+pin   Metal2 track   Metal1 track
+===== ============== ==============
+A     1 (x 0.48)     4 (y 1.68)
+B, P  2 (x 0.96)     5 (y 2.10)
+Y     5 (x 2.40)     5 (y 2.10)
+===== ============== ==============
+
+st_tap_1 adds to the rail ties a p+ column that rises from VSS to y = 1.17
+and an n+ column that falls from VDD to y = 2.27, both on x = 0.48. It is
+the tap that sign-off places between row cells.
+
+3.2 Device sizes
+----------------
+
+Sizes are held in cells/NAME/sizes.tcl, the one table that both the layout
+generator and the schematic template read, and cells/NAME/sizes.first.tcl
+keeps the first sizing. Every channel length is 0.13 um except the
+staticizer's. Widths and lengths are in microns.
+
+========================= ======== ======== ==========================================
+size                      st_c2_1  st_ac2_1 device
+========================= ======== ======== ==========================================
+wn_stack                  0.64     0.64     each NMOS of the two-high pull-down stack
+wp_stack                  0.96              each PMOS of the two-high pull-up stack
+wp_a                               0.64     the pull-up PMOS gated by A alone
+wn_out                    0.64     0.64     output inverter NMOS
+wp_out                    0.96     0.96     output inverter PMOS
+wn_keep                   0.30     0.30     staticizer NMOS
+wp_keep                   0.30     0.30     staticizer PMOS
+l_keep                    0.40     0.40     staticizer channel length
+========================= ======== ======== ==========================================
+
+3.3 Function
+------------
+
+Both C-elements hold their state on an internal node X, with Y the inverse
+of X, and a staticizer (a weak inverter from Y back to X) keeps X while the
+inputs disagree. The next value of Y is given below. The Verilog bodies are
+user-defined primitives with the same tables.
+
+========= ===========================================
+cell      next Y
+========= ===========================================
+st_c2_1   A when A = B, otherwise Y
+st_ac2_1  0 when A = 0, 1 when A = P = 1, otherwise Y
+========= ===========================================
+
+4 Sign-off
+==========
+
+The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``) passed
+drc, abutment (84 side-by-side junctions in 10 rows, with three kit cells),
+lvs, pex, lef, original, logic, rebuilt (LEF) and lock for all four cells,
+and the planted fault that moves pin A of st_c2_1 off its Metal2 track was
+caught by the pin check. Its verdict was SIGNOFF OPEN: liberty and arcs were
+not run for want of Liberty, and routed for want of a routed block. Both
+stand on signoff/pending with the parts not yet built.
