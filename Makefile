@@ -3,24 +3,30 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := st_c2_1 st_ac2_1 st_tap_1 st_fill_1
+LOGIC   := st_c2_1 st_ac2_1
 KIT     ?= ihp-sg13g2
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+STA     ?= sta
 
 export KIT
 SHELL := /bin/bash
 
 LIBRARY := $(wildcard tech/*.tcl) $(wildcard magic/*.tcl)
+CHAR    := $(wildcard char/*.tcl)
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS    := $(CELLS:%=build/gds/%.gds)
 LEFS       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED  := $(LOGIC:%=build/extracted/%.spice)
+LIBS       := build/lib/st_tt_1p20V_25C.lib build/lib/st_ss_1p08V_125C.lib
+VERILOG    := build/verilog/st_cells.v
 
 .PHONY: all views check test rebuild pincheck signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(SCHEMATICS) $(LAYOUTS)
+all: $(SCHEMATICS) $(LAYOUTS) $(LIBS) $(VERILOG)
 
 # ----------------------------------------------------------------------------
 # Build
@@ -35,13 +41,26 @@ build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/sizes.tcl $(LIBRARY)
 
 build/lef/%.lef build/mag/%.mag: build/gds/%.gds ;
 
+# the netlist that characterisation and sign-off both simulate
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/stlib.toml
+	$(SIGNOFF) extract signoff/stlib.toml $*
+
+# one characteriser run writes every corner's library
+$(LIBS) &: $(EXTRACTED) $(LOGIC:%=build/lef/%.lef) $(CHAR) signoff/stlib.limits.toml
+	$(TCLSH) char/characterise.tcl $(LOGIC)
+
+$(VERILOG): build/lib/st_tt_1p20V_25C.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) char/verilog.tcl
+	ST_ROOT=$(CURDIR) ST_LIB=$< ST_CELLS="$(CELLS)" ST_OUT=$@ $(STA) -no_init -no_splash -exit char/verilog.tcl
+
 # ----------------------------------------------------------------------------
 # Committed views
 # ----------------------------------------------------------------------------
 
-views: $(LEFS)
-	mkdir -p lef
+views: $(LEFS) $(LIBS) $(VERILOG)
+	mkdir -p lef lib verilog
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -54,7 +73,7 @@ pincheck: $(LEFS)
 	$(TCLSH) block/fifo8/pincheck.tcl $(LEFS)
 
 rebuild:
-	rm -rf build/schematic build/gds build/mag build/lef build/tmp
+	rm -rf build/schematic build/gds build/mag build/lef build/tmp build/extracted build/char build/lib build/verilog
 	$(MAKE) all
 
 signoff:

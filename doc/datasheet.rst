@@ -180,13 +180,151 @@ st_c2_1   A when A = B, otherwise Y
 st_ac2_1  0 when A = 0, 1 when A = P = 1, otherwise Y
 ========= ===========================================
 
-4 Sign-off
+4 Timing and power
+==================
+
+4.1 Characterisation
+--------------------
+
+The characteriser (char/characterise.tcl) simulates the netlist that
+``signoff extract`` writes to build/extracted, which is also the netlist that
+sign-off simulates again. It runs ngspice at every corner of the limits
+file, one thread a run and at most one run a processor, and writes one
+library a corner (build/lib/st_tt_1p20V_25C.lib and
+build/lib/st_ss_1p08V_125C.lib). One ngspice process runs the whole table of
+one arc. Inputs are straight ramps, and the table's slew is the 20% to 80%
+time of the output. Delays are taken at 50% of VDD.
+
+The table axes are a subset of the kit's own, so the figures can be read
+beside sg13g2_stdcell's.
+
+================= ==============================================
+axis              points
+================= ==============================================
+input slew (ns)   0.0186, 0.0966, 0.3294, 1.263, 2.5074
+load (pF)         0.001, 0.0234, 0.0648, 0.18, 0.3
+================= ==============================================
+
+An arc whose ``when`` allows more than one side state (the fall of
+st_ac2_1's Y from A, with P high or low) is simulated from each, and every
+grid point takes the side state with the greater delay, together with that
+side state's slew and energy. Leakage is read from the DC operating point of
+every state that the cell can hold, with the output started at the state's
+level. A transient hold reads far more, because the middle node of an open
+stack creeps towards its final level for microseconds after the edge that
+isolated it. Pin capacitance is the charge drawn from the input source over
+the swing, and internal energy is the energy drawn from VDD less leakage and,
+on a rising output, the load's CV\ :sup:`2`.
+
+The maximum time step of 10 ps was chosen from a comparison with a 1 ps
+step on the whole table of one arc, the fall of st_c2_1's Y from A with B
+low (``tclsh char/stepcheck.tcl st_c2_1 1 tt``, and ``ss``, run on
+2026-12-22). The greatest differences are given below. The 1 ps runs took
+eight times as long.
+
+====== ===================== ===================== ==================
+corner delay, greatest diff  slew, greatest diff   ngspice time
+====== ===================== ===================== ==================
+tt     1.24 ps (18.6 ps, 1   0.70 ps (1263 ps,     3.5 s against
+       fF, of 195 ps)        1 fF, of 61 ps)       28.8 s
+ss     1.00 ps (18.6 ps, 1   0.52 ps (96.6 ps,     3.5 s against
+       fF, of 265 ps)        1 fF, of 79 ps)       28.9 s
+====== ===================== ===================== ==================
+
+4.2 State in Liberty
+--------------------
+
+The state of both C-elements is written as a Liberty statetable on the
+internal node IQ, and Y carries ``state_function : "IQ"``. Each arc carries
+the ``when`` condition under which its edge can happen (A rises Y only when B
+is high, for example).
+
+A latch group was tried as well, with st_c2_1 written as a latch that is
+open while its inputs agree (``enable : "(A&B)|(!A&!B)"``, ``data_in :
+"A"``, and ``function : "IQ"`` on Y). The readers took the two forms as
+listed below (OpenSTA 3.1.0 and Yosys 0.69, tests liberty-2.1 to liberty-2.3 of
+tests/liberty.test).
+
+================================ ======================= =========================
+reader                           statetable              latch group
+================================ ======================= =========================
+OpenSTA read_liberty             read, no warning        Warning 1121, no latch
+                                                         enable found for A to Y
+Yosys read_liberty -lib          read as black boxes     read as black boxes
+Yosys read_liberty (model)       ERROR, missing function read
+                                 on output IQ
+signoff logic and liberty        pass                    not run, OpenSTA's
+                                                         warning fails liberty
+================================ ======================= =========================
+
+The statetable is kept. OpenSTA looks for a latch's enable among the pins
+and expects its timing to run from that pin, and a C-element has no such
+pin, because both inputs are at once data and enable. The statetable leaves
+every arc combinational under its ``when``, which is what a C-element does.
+Yosys is the one reader that refuses it, and only when it is asked to build
+a model of the cell, so the C-elements are black boxes to Yosys and stand on
+signoff/pending as a tool row. Neither Yosys frontend reads the
+user-defined primitives of verilog/st_cells.v either, so a design is
+synthesised with the C-elements instanced by hand.
+
+4.3 Figures
+-----------
+
+The figures below come from the characterisation run of 2026-12-22
+(``make all``, which runs ``tclsh char/characterise.tcl st_c2_1 st_ac2_1``)
+and were read from the committed libraries with OpenSTA. Delay and slew are
+given at 96.6 ps input slew and 23.4 fF load, which is also the point of the
+Verilog specify delays.
+
+=========== ====== ========== ========= ========= ========= ========= ====================
+cell        corner area um2   arc       delay ps  slew ps   pin fF    leakage pW
+=========== ====== ========== ========= ========= ========= ========= ====================
+st_c2_1     tt     12.701     A rise Y  195.5     138.5     A 2.27    162.9
+                              A fall Y  374.5     146.4     B 2.30
+st_c2_1     ss     12.701     A rise Y  293.5     213.8     A 2.17    832.3
+                              A fall Y  494.4     223.6     B 2.23
+st_ac2_1    tt     12.701     A rise Y  196.1     138.5     A 2.08    153.7
+                              A fall Y  268.8     127.0     P 1.11
+st_ac2_1    ss     12.701     A rise Y  294.4     213.8     A 2.00    833.3
+                              A fall Y  372.8     200.3     P 1.10
+=========== ====== ========== ========= ========= ========= ========= ====================
+
+The fall of st_c2_1's Y is about twice as slow as its rise, and grows
+faster with load than the rise does. X rises through two PMOS in series
+against the staticizer's NMOS, which holds X low until Y has fallen far
+enough, so a slow Y keeps the fight going. The sizing loop will weigh this
+against area.
+
+The sign-off run of 2026-12-22 (signoff 1.6c) simulated every table again
+at one grid point and at its sharp bends, and every delay and slew was within
+5% or 2 ps of the library. Pin capacitance, leakage and the energies were
+within its factor of 1.35.
+
+5 Sign-off
 ==========
 
-The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``) passed
-drc, abutment (84 side-by-side junctions in 10 rows, with three kit cells),
-lvs, pex, lef, original, logic, rebuilt (LEF) and lock for all four cells,
-and the planted fault that moves pin A of st_c2_1 off its Metal2 track was
-caught by the pin check. Its verdict was SIGNOFF OPEN: liberty and arcs were
-not run for want of Liberty, and routed for want of a routed block. Both
-stand on signoff/pending with the parts not yet built.
+The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``, signoff
+1.6c) ended SIGNOFF OPEN. The checks and their outcomes are given below.
+
+========= ======== ============================================================
+check     items    outcome
+========= ======== ============================================================
+drc       4 of 4   pass, all four cells
+abutment  1 of 1   pass, 84 side-by-side junctions in 10 rows with kit cells
+lvs       8 of 8   pass
+pex       4 of 4   pass
+lef       12 of 12 pass
+original  2 of 2   pass, the cells with devices
+logic     9 of 9   pass, both C-elements at tt and ss
+liberty   30 of 30 pass, both libraries
+arcs      62 of 62 pass, both C-elements at tt and ss
+rebuilt   7 of 7   pass, committed LEF, Liberty and Verilog equal the build
+lock      2 of 2   pass
+faults    1 of 1   pass, pin A of st_c2_1 moved off its Metal2 track is caught
+routed    0 of 1   open, no routed block yet
+========= ======== ============================================================
+
+The routed check waits for the FIFO block, and it stands on signoff/pending
+with the parts of the library not yet built. The density and antenna rules
+are not run on single cells, and the tap's well ties are judged only in a
+routed block.

@@ -2,22 +2,31 @@
 
 orrery-slice is a library of single-track asynchronous cells for the IHP SG13G2 process: C-elements, static and dynamic single-track full buffers, GasP stages and completion detectors. Every cell is a full-custom bit slice drawn by a Tcl generator in Magic on the kit's CoreSite, so slices abut the kit's sg13g2_stdcell gates and route with them in OpenROAD. Each slice is extracted, simulated in ngspice at the kit's typical and slow corners and characterised into Liberty.
 
-The cells drawn so far are st_c2_1, st_ac2_1, st_tap_1 and st_fill_1. The datasheet (doc/datasheet.rst) gives the slice plan, ports, sizes and areas. Every cell, view and bench that is not built yet has a row on signoff/pending.
+The cells drawn so far are st_c2_1, st_ac2_1, st_tap_1 and st_fill_1, and the two C-elements are characterised into Liberty at tt and ss. The datasheet (doc/datasheet.rst) gives the slice plan, ports, sizes, areas, delays and leakage. Every cell, view and bench that is not built yet has a row on signoff/pending.
 
 ## Use
+
+On a fresh machine with the kit under `PDK_ROOT` (default /opt/pdk), two commands set everything up, `make` builds the library and `make check` runs the tests and the sign-off.
+
+```
+export PDK_ROOT=/opt/pdk
+bash .ci/install
+make
+make check
+```
 
 | command | does |
 |---|---|
 | `bash .ci/install` | installs the packages that the machine lacks (apt) and checks for signoff and the kit |
-| `make` | builds every view of the listed cells into build/: filled schematics, GDS, .mag and LEF |
+| `make` | builds every view of the listed cells into build/: filled schematics, GDS, .mag, LEF, extracted netlists, Liberty at tt and ss, and the Verilog with specify delays |
 | `make check` | runs the unit tests, rebuilds everything from source, runs the pin check and runs `signoff run signoff/stlib.toml` whole |
-| `make views` | copies the built LEF into the committed lef/ |
+| `make views` | copies the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk` by default in CI). `bash .ci/run` is what CI runs: the set-up, then `make check`, then the pending list.
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice, KLayout, Tcl 8.6, GNU make and the machine's `signoff` command. `signoff` is the project's sign-off: its last line is the verdict, and only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
+The project needs Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA, Tcl 8.6, GNU make and the machine's `signoff` command. `signoff` is the project's sign-off: its last line is the verdict, and only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
 
 ## Layout of the repository
 
@@ -26,7 +35,8 @@ The project needs Magic, Netgen, ngspice, KLayout, Tcl 8.6, GNU make and the mac
 | tech/ | slice plan constants, size table reader, schematic filler |
 | magic/ | slice library, C-element slice, generator driver, LEF pass |
 | cells/NAME/ | schematic template, size tables, layout generator, Verilog body |
-| lef/ | committed LEF abstracts, written by `make views` |
+| char/ | characteriser, Liberty writer and the Verilog specify writer |
+| lef/ lib/ verilog/ | committed LEF abstracts, Liberty and Verilog, written by `make views` |
 | block/fifo8/ | pin check (the FIFO block follows) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | tcltest suites, cases, planted faults |
