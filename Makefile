@@ -2,17 +2,19 @@
 # Makefile      orrery-slice build, views and checks
 # ----------------------------------------------------------------------------
 
-CELLS   := st_c2_1 st_ac2_1 st_tap_1 st_fill_1
-LOGIC   := st_c2_1 st_ac2_1
-KIT     ?= ihp-sg13g2
-TCLSH   ?= tclsh
-SIGNOFF ?= signoff
-STA     ?= sta
+CELLS    := st_c2_1 st_ac2_1 st_tap_1 st_fill_1
+LOGIC    := st_c2_1 st_ac2_1
+KIT      ?= ihp-sg13g2
+TCLSH    ?= tclsh
+SIGNOFF  ?= signoff
+STA      ?= sta
+OPENROAD ?= openroad
 
 export KIT
 SHELL := /bin/bash
 
-LIBRARY := $(wildcard tech/*.tcl) $(wildcard magic/*.tcl)
+# the pin check sits in tech/ but draws nothing, so it rebuilds no layout
+LIBRARY := $(filter-out tech/pincheck.tcl,$(wildcard tech/*.tcl)) $(wildcard magic/*.tcl)
 CHAR    := $(wildcard char/*.tcl)
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
@@ -70,7 +72,7 @@ test:
 	$(TCLSH) tests/all.tcl
 
 pincheck: $(LEFS)
-	$(TCLSH) block/fifo8/pincheck.tcl $(LEFS)
+	ST_LEFS="$(LEFS)" ST_CELLS="$(CELLS)" $(OPENROAD) -no_init -no_splash -exit tech/pincheck.tcl
 
 rebuild:
 	rm -rf build/schematic build/gds build/mag build/lef build/tmp build/extracted build/char build/lib build/verilog

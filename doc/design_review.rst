@@ -51,3 +51,91 @@ R9   cycle_ps as the period of one rail reads two   medium   cycle_ps is the mea
      or more times the real cycle when tokens of             transactions on one channel, either rail, and  listed on signoff/pending.
      both values circulate.                                  every run carries tokens of both values.
 ==== ============================================== ======== ============================================== ==============================================
+
+2 Second review
+===============
+
+A second reading of the plan and the specification brought the six cases
+below. Each was worked through the plan as it stood, and each held. None of
+the parts that they concern (the single-track slices, the PCCD, the GasP
+lane, the protocol bench and the sizing loop) is built yet, so no case could
+be simulated. Each part's row on signoff/pending names the cases that it
+must meet.
+
+==== ============================================== ======== ============================================== ==============================================
+id   failing case                                   severity fix                                            covered by
+==== ============================================== ======== ============================================== ==============================================
+S1   No transistor-level bench asserts RN, because  high     A reset row at both corners and both channel   The reset row of each single-track slice,
+     rings place their tokens by .ic. The sizing             loads: rails full, state nodes active, RN low  which comes with st_sstfb_1, st_stfb_1 and
+     loop can then shrink the reset devices and              for 2 ns, then every rail within 5% of empty,  st_gasp_1; listed on signoff/pending with
+     every row still passes, while on silicon a              every state node idle and no transaction for   those cells and the sizing loop.
+     strong holder keeps a rail high through reset           20 ns. The row is part of the sizing verdict.
+     and the block starts with false tokens.
+S2   A PCCD drawn as a wide NOR of D00, D01, D10    high     The pull-down is (D00 or D01) in series with   A PCCD bench row in which either channel
+     and D11 reports completion when only one of             (D10 or D11).                                  arrives alone and V stays inactive until the
+     its two channels has arrived, and a model                                                              other arrives; comes with st_pccd_1, listed on
+     written from the same description agrees with                                                          signoff/pending.
+     the circuit.
+S3   Nothing checks that G of st_gasp_1 captures    high     A GasP lane bench with four extracted stages,  The GasP lane bench, with st_gasp_1 and the
+     data. At ss a loaded G can be too short, or             eight sg13g2_dlhq_1 latches on each G and the  FIFO block; listed on signoff/pending.
+     the data late, while the control ring still             lane's wire load. G's swing and width, the
+     runs.                                                   latches' set-up and hold and the bytes
+                                                             captured are rows at both corners.
+S4   Protocol rows state no channel load, while     high     One greatest channel load (20 fF, 100 ohm in   Every protocol row at both loads, and a
+     Liberty allows any load of its table. On a              series, a quarter of it as coupling). Every    Liberty test that reads max_capacitance on the
+     long channel the pulsed driver stops with the           protocol row runs at the least and the         channel pins; comes with the protocol bench
+     far end below 90%, and only a keeper finishes           greatest load, and Liberty writes the greatest and the single-track cells, listed on
+     the edge.                                               as max_capacitance on every channel pin.       signoff/pending.
+S5   GasP wires have no hold or noise row, so the   high     Swing, hold, pulse width and never floats run  The protocol rows of st_gasp_1; listed on
+     sizing loop can weaken their keepers. A                 on the L and R wires of st_gasp_1 too, with a  signoff/pending with st_gasp_1, the protocol
+     stalled lane with a switching neighbour then            100 ns stall and the aggressor firing, and     bench and the sizing loop.
+     loses or gains a token.                                 they are part of its sizing verdict.
+S6   No row forbids the sender and the receiver     high     A no-fight row at both corners and loads: the  The no-fight row of each single-track slice;
+     from driving a rail in opposite directions at           sender's pull-up is off before the receiver's  listed on signoff/pending with the cells and
+     once, so a slice that shorts VDD to VSS in              pull-down turns on, and the reverse (margin as the protocol bench.
+     every transaction passes every row.                     in T2).
+==== ============================================== ======== ============================================== ==============================================
+
+3 Review after the first landing
+================================
+
+The revised plan was read again against the requirements after the first
+landing. The cases below were found, and S7, T4 and T5 are covered now.
+
+==== ============================================== ======== ============================================== ==============================================
+id   failing case                                   severity fix                                            covered by
+==== ============================================== ======== ============================================== ==============================================
+S7   The pin check parsed LEF with a tokenizer of   medium   The pin check reads LEF through OpenROAD's Tcl tests/pincheck.test, whose cases were rerun on
+     its own, while OpenROAD's reader, which the             database and judges only geometry. It lives in the new reader with their verdicts kept, and
+     block flow uses, reads the same files. A LEF            tech/ beside the slice plan that it enforces.  the fault m2_off_track in signoff/stlib.toml.
+     that OpenROAD reads differently from that
+     parser would pass the pin check and fail in
+     the router.
+T1   At ss with the greatest load, one aggressor    high     The 5% band holds for a quiet rail only. A     The protocol rows at the greatest load, with
+     edge moves a held rail by about 0.22 V, four            disturbed held rail must stay on its side of   the protocol bench and the keeper study;
+     times the 5% band that swing, hold and pulse            the receiving gate's threshold by at least 20% listed on signoff/pending.
+     width active asked for. Only a keeper as                of VDD and be back in the band before the next
+     strong as a driver could pass, so the study             capture. The aggressor edge is 100 ps, 10% to
+     would find a least strength set by the band             90%.
+     rather than by noise.
+T2   The no-fight row first asked for 0.5 FO4       high     Off and on are judged at the kit models'       The no-fight row, whose bench prints the
+     between the sender's pull-up gate at 90% and            threshold voltages at the corner, with a       threshold voltages it used; listed on
+     the receiver's pull-down gate at 10%. With a            margin of at least zero.                       signoff/pending with the protocol bench.
+     pulse of 3 and a cycle of 6 transitions the
+     hand-overs share a slot, so a stage drawn to
+     the template fails at every sizing.
+T3   The sizing loop came before the protocol rows  high     Every protocol row comes with its single-track The order of work; the rows of signoff/pending
+     and the keeper study, so it would either stop           cell, and the study comes before the sizing    for the protocol bench and the sizing loop say
+     on missing verdict figures or walk st_gasp_1            loop.                                          so.
+     to its weakest keeper, which the later study
+     then fails.
+T4   The two-core CI budget was 58 minutes, over    medium   CI is run pinned to two cores at each review,  The two-core CI run of section 4, repeated at
+     the 50 minutes at which counts are cut, and             with each step's time recorded, and counts are each review.
+     only the eight-core time had been measured.             cut when the total passes 50 minutes. 11
+     The faults were counted as 10 where 11 are              faults are budgeted.
+     planned.
+T5   The pin check failed only a shape that was     medium   Every signal pin of every listed cell needs    Three cases in tests/pincheck.test: a pin with
+     present and wrong, so a pin with no Metal1              both shapes, and the macros read must equal    no Metal1 shape, a pin with no Metal2 shape
+     shape, a pin with no Metal2 shape or a missing          the cell list.                                 and a LEF that lacks a listed cell.
+     macro passed.
+==== ============================================== ======== ============================================== ==============================================

@@ -6,8 +6,13 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root block fifo8 pincheck.tcl]
+set script [file join $root tech pincheck.tcl]
 set cases  [file join $root tests cases pincheck]
+set kit    ihp-sg13g2
+set pdk    /opt/pdk
+if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+    set pdk $::env(PDK_ROOT)
+}
 
 source $script
 
@@ -15,37 +20,68 @@ source $script
 # Helpers
 # ----------------------------------------------------------------------------
 
-# Run the check as a command on case files, return status and output lines.
-proc run_check {args} {
-    set command [list [info nameofexecutable] $::script]
-    foreach argument $args {
-        if {[string match -* $argument]} {
-            lappend command $argument
-        } else {
-            lappend command [file join $::cases $argument]
-        }
-    }
-    lappend command 2>@1
-
-    set channel [open |$command r]
+# Run a command, return its exit status and output lines, and keep the
+# lines in ::lines.
+proc run_command {command} {
+    set channel [open |[concat $command [list 2>@1]] r]
     set output [read $channel]
     set status 0
     if {[catch {close $channel} message options]} {
         lassign [dict get $options -errorcode] kind pid code
         set status [expr {$kind eq "CHILDSTATUS" ? $code : "error: $message"}]
     }
-    return [list $status [split [string trimright $output \n] \n]]
+    set ::lines [split [string trimright $output \n] \n]
+    return [list $status $::lines]
 }
 
-# Exit status, last line, and whether the first line matches the pattern.
+# Run the check under OpenROAD on case files. Options: -cells LIST (case_inv
+# unless given), -v, -set NAME VALUE and -unset NAME for the environment.
+proc run_check {args} {
+    set environment [dict create ST_CELLS case_inv ST_VERBOSE 0 PDK_ROOT $::pdk KIT $::kit]
+    set removed {}
+    set files {}
+    while {[llength $args]} {
+        set args [lassign $args word]
+        switch -glob -- $word {
+            -cells  { set args [lassign $args value]; dict set environment ST_CELLS $value }
+            -v      { dict set environment ST_VERBOSE 1 }
+            -set    { set args [lassign $args name value]; dict set environment $name $value }
+            -unset  { set args [lassign $args name]; dict unset environment $name; lappend removed $name }
+            -*      { error "run_check: unknown option $word" }
+            default { lappend files [file join $::cases $word] }
+        }
+    }
+    dict set environment ST_LEFS [join $files]
+
+    set command [list env]
+    foreach name $removed {
+        lappend command -u $name
+    }
+    dict for {name value} $environment {
+        lappend command $name=$value
+    }
+    lappend command openroad -no_init -no_splash -exit $::script
+    return [run_command $command]
+}
+
+# Exit status, last line, and whether the first of the check's own PASS,
+# FAIL and ERROR lines matches the pattern. OpenROAD's messages around them
+# are left out.
 proc outcome {pattern args} {
     lassign [run_check {*}$args] status lines
-    return [list $status [lindex $lines end] [regexp -- $pattern [lindex $lines 0]]]
+    set verdicts [lsearch -all -inline -regexp $lines {^(PASS|FAIL|ERROR) }]
+    return [list $status [lindex $lines end] [regexp -- $pattern [lindex $verdicts 0]]]
 }
 
-set pass1 {pincheck: 1 pins checked, 0 failed}
-set fail1 {pincheck: 1 pins checked, 1 failed}
-set error {pincheck: 0 pins checked, 1 failed}
+# whether any line of the last run matches the pattern
+proc said {pattern} {
+    return [expr {[lsearch -regexp $::lines $pattern] >= 0}]
+}
+
+set pass1  {pincheck: 1 pins checked, 0 failed}
+set fail1  {pincheck: 1 pins checked, 1 failed}
+set error  {pincheck: 0 pins checked, 1 failed}
+set unread {pincheck: 0 pins checked, 2 failed}
 
 # ----------------------------------------------------------------------------
 # Metal1 tracks and rails
@@ -116,11 +152,15 @@ test pincheck-3.6 {Metal1 arm joined only at a corner} -body {
 } -result [list 1 $fail1 1]
 
 test pincheck-3.7 {RECT off the grid} -body {
-    outcome {^FAIL case_inv/A: RECT at line 18 is off the 0\.005 grid} off_grid.lef
+    outcome {^FAIL case_inv/A: Metal1 RECT 0\.333 0\.735 0\.625 0\.945 is off the 0\.005 grid} off_grid.lef
+} -result [list 1 $fail1 1]
+
+test pincheck-3.8 {RECT finer than a database unit} -body {
+    outcome {^FAIL case_inv/A: } fine_rect.lef
 } -result [list 1 $fail1 1]
 
 # ----------------------------------------------------------------------------
-# Macros
+# Macros and the cell list
 # ----------------------------------------------------------------------------
 
 test pincheck-4.1 {ORIGIN one grid step off} -body {
@@ -136,7 +176,7 @@ test pincheck-4.3 {no SIZE} -body {
 } -result [list 1 $fail1 1]
 
 test pincheck-4.4 {tap cell with only rails} -body {
-    outcome {^PASS case_tap: no signal pins$} tap.lef
+    outcome {^PASS case_tap: no signal pins$} -cells case_tap tap.lef
 } -result [list 0 {pincheck: 0 pins checked, 0 failed} 1]
 
 test pincheck-4.5 {two signal pins} -body {
@@ -144,44 +184,72 @@ test pincheck-4.5 {two signal pins} -body {
 } -result [list 0 {pincheck: 2 pins checked, 0 failed} 1]
 
 test pincheck-4.6 {counts over several files} -body {
-    outcome {^FAIL case_inv/A:} good_k2.lef bad_k1.lef tap.lef
+    outcome {^FAIL case_inv/A:} -cells {case_inv case_tap} good_k2.lef bad_k1.lef tap.lef
 } -result [list 1 {pincheck: 2 pins checked, 1 failed} 1]
+
+test pincheck-4.7 {pin with no Metal1 shape} -body {
+    outcome {^FAIL case_inv/A: no Metal1 shape} no_metal1.lef
+} -result [list 1 $fail1 1]
+
+test pincheck-4.8 {pin with no Metal2 shape} -body {
+    outcome {^FAIL case_inv/A: no Metal2 shape} no_metal2.lef
+} -result [list 1 $fail1 1]
+
+test pincheck-4.9 {listed cell missing from the LEF} -body {
+    list {*}[outcome {^PASS case_tap: no signal pins$} -cells {case_inv case_tap case_buf} missing_cell.lef] \
+         [said {^FAIL case_buf: no MACRO case_buf in the LEF files read$}]
+} -result [list 1 $fail1 1 1]
+
+test pincheck-4.10 {macro missing from the cell list} -body {
+    outcome {^FAIL case_tap: MACRO in .*tap\.lef is not in the cell list} good_k2.lef tap.lef
+} -result [list 1 $fail1 1]
+
+test pincheck-4.11 {VIA in a pin} -body {
+    outcome {^FAIL case_inv/A: VIA at .* is not judged, only RECT$} pin_via.lef
+} -result [list 1 $fail1 1]
 
 # ----------------------------------------------------------------------------
 # Unreadable input
 # ----------------------------------------------------------------------------
 
 test pincheck-5.1 {missing file} -body {
-    outcome {^ERROR .*absent\.lef: cannot read file} absent.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*absent\.lef: OpenROAD did not read the file} absent.lef] \
+         [said {absent\.lef does not exist}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.2 {no MACRO} -body {
-    outcome {^ERROR .*no_macro\.lef:9: no MACRO in file$} no_macro.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*no_macro\.lef: no MACRO in file$} no_macro.lef] \
+         [said {^FAIL case_inv: no MACRO case_inv in the LEF files read$}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.3 {unknown statement} -body {
-    outcome {^ERROR .*garbled_keyword\.lef:16: unknown statement WIBBLE} garbled_keyword.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*garbled_keyword\.lef: OpenROAD did not read the file} garbled_keyword.lef] \
+         [said {error in file .*garbled_keyword\.lef at line 16, on token WIBBLE}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.4 {word in place of a number} -body {
-    outcome {^ERROR .*garbled_rect\.lef:18: RECT has "wide"} garbled_rect.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*garbled_rect\.lef: OpenROAD did not read the file} garbled_rect.lef] \
+         [said {error in file .*garbled_rect\.lef at line 18, on token wide}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.5 {PIN without END} -body {
-    outcome {^ERROR .*garbled_pin\.lef:22: PIN A has no END} garbled_pin.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*garbled_pin\.lef: OpenROAD did not read the file} garbled_pin.lef] \
+         [said {error in file .*garbled_pin\.lef at line 22, on token PIN}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.6 {POLYGON in a pin} -body {
-    outcome {^ERROR .*garbled_polygon\.lef:18: POLYGON in pin A} garbled_polygon.lef
-} -result [list 1 $error 1]
+    outcome {^FAIL case_inv/A: POLYGON on Metal1 is not judged, only RECT$} garbled_polygon.lef
+} -result [list 1 $fail1 1]
 
 test pincheck-5.7 {file cut off inside a PORT} -body {
-    outcome {^ERROR .*truncated\.lef:16: PORT of A has no END} truncated.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*truncated\.lef: OpenROAD did not read the file} truncated.lef] \
+         [said {error in file .*truncated\.lef}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.8 {statement without its semicolon} -body {
-    outcome {^ERROR .*garbled_semicolon\.lef:14: DIRECTION has no ; before USE} garbled_semicolon.lef
-} -result [list 1 $error 1]
+    list {*}[outcome {^ERROR .*garbled_semicolon\.lef: OpenROAD did not read the file} garbled_semicolon.lef] \
+         [said {error in file .*garbled_semicolon\.lef at line 15, on token USE}]
+} -result [list 1 $unread 1 1]
 
 test pincheck-5.9 {error does not hide a good file} -body {
     outcome {^ERROR .*garbled_rect\.lef} garbled_rect.lef good_k2.lef
@@ -191,9 +259,36 @@ test pincheck-5.10 {no file named} -body {
     lindex [run_check] 0
 } -result 2
 
-test pincheck-5.11 {unknown option} -body {
-    lindex [run_check -q good_k2.lef] 0
+test pincheck-5.11 {verbose flag other than 0 or 1} -body {
+    lindex [run_check -set ST_VERBOSE -q good_k2.lef] 0
 } -result 2
+
+test pincheck-5.12 {no cell list} -body {
+    lindex [run_check -unset ST_CELLS good_k2.lef] 0
+} -result 2
+
+test pincheck-5.13 {PDK_ROOT not set} -body {
+    lindex [run_check -unset PDK_ROOT good_k2.lef] 0
+} -result 2
+
+test pincheck-5.14 {PDK_ROOT without the kit} -body {
+    list {*}[outcome {^ERROR .*sg13g2_tech\.lef: OpenROAD did not read the kit's technology LEF} \
+                 -set PDK_ROOT $cases good_k2.lef] \
+         [said {sg13g2_tech\.lef does not exist}]
+} -result [list 1 $error 1 1]
+
+test pincheck-5.15 {a kit other than ihp-sg13g2} -body {
+    list [lindex [run_check -set KIT nokit good_k2.lef] 0] [said {kit 'nokit' is not supported}]
+} -result {2 1}
+
+test pincheck-5.16 {the same file name twice} -body {
+    outcome {^ERROR .*good_k2\.lef: a LEF named good_k2 was read already} good_k2.lef good_k2.lef
+} -result [list 1 $fail1 1]
+
+test pincheck-5.17 {run by tclsh instead of OpenROAD} -body {
+    list [lindex [run_command [list [info nameofexecutable] $script]] 0] \
+         [said {must run under it}]
+} -result {2 1}
 
 # ----------------------------------------------------------------------------
 # Geometry procs
@@ -212,8 +307,8 @@ test pincheck-6.3 {shared edge joins, shared corner does not} -body {
          [llength [pincheck::pieces {{0 0 50 50} {50 50 100 100}}]]
 } -result {1 2}
 
-test pincheck-6.4 {value finer than a nanometre} -body {
-    list [pincheck::nm 0.335] [catch {pincheck::nm 0.0005}]
+test pincheck-6.4 {plan value finer than a database unit} -body {
+    list [pincheck::dbu 0.335] [catch {pincheck::dbu 0.0005}]
 } -result {335 1}
 
 cleanupTests

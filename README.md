@@ -32,12 +32,11 @@ The project needs Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA, Tcl 8.6, G
 
 | folder | holds |
 |---|---|
-| tech/ | slice plan constants, size table reader, schematic filler |
+| tech/ | slice plan constants, size table reader, schematic filler, pin check on OpenROAD's LEF reader |
 | magic/ | slice library, C-element slice, generator driver, LEF pass |
 | cells/NAME/ | schematic template, size tables, layout generator, Verilog body |
 | char/ | characteriser, Liberty writer and the Verilog specify writer |
 | lef/ lib/ verilog/ | committed LEF abstracts, Liberty and Verilog, written by `make views` |
-| block/fifo8/ | pin check (the FIFO block follows) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | tcltest suites, cases, planted faults |
 | doc/ | datasheet and design review |
