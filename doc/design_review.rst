@@ -139,3 +139,23 @@ T5   The pin check failed only a shape that was     medium   Every signal pin of
      shape, a pin with no Metal2 shape or a missing          the cell list.                                 and a LEF that lacks a listed cell.
      macro passed.
 ==== ============================================== ======== ============================================== ==============================================
+
+4 CI time on two cores
+======================
+
+CI was run on a fresh clone pinned to two cores (``taskset -c 0,1 bash
+.ci/run``, empty HOME, 2026-12-22, at the landing of the pin check on
+OpenROAD's reader). Each step's time, as the CI log printed it, is given
+below. The total is far below the 50 minutes at which counts are cut, and
+the faults counted so far are one of the 11 budgeted.
+
+=========== ========= ================================================
+step        time      contains
+=========== ========= ================================================
+install     0 s       packages present, tools found
+tests       57.8 s    158 unit tests, among them a full build in a copy
+rebuild     37.5 s    every view, with 33.4 s of characterisation
+pincheck    0.1 s     six pins of four cells
+signoff     21.9 s    every check of ``signoff run signoff/stlib.toml``
+total       117 s
+=========== ========= ================================================
