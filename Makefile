@@ -9,6 +9,7 @@ TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 STA      ?= sta
 OPENROAD ?= openroad
+PYTHON_EXE ?= python3
 
 export KIT
 SHELL := /bin/bash
@@ -24,7 +25,12 @@ EXTRACTED  := $(LOGIC:%=build/extracted/%.spice)
 LIBS       := build/lib/st_tt_1p20V_25C.lib build/lib/st_ss_1p08V_125C.lib
 VERILOG    := build/verilog/st_cells.v
 
-.PHONY: all views check test rebuild pincheck signoff clean
+KIT_CELLS  := $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell
+KIT_MAP    := $(PDK_ROOT)/$(KIT)/libs.tech/klayout/tech/sg13g2.map
+FIFO       := build/block/fifo_bd
+ROUTED     := $(FIFO)/routed.odb $(FIFO)/routed.def $(FIFO)/routed.v $(FIFO)/routed.sdf $(FIFO)/drc.rpt
+
+.PHONY: all views check test rebuild pincheck block routecheck gatelevel signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -55,6 +61,30 @@ $(VERILOG): build/lib/st_tt_1p20V_25C.lib $(foreach cell,$(CELLS),cells/$(cell)/
 	ST_ROOT=$(CURDIR) ST_LIB=$< ST_CELLS="$(CELLS)" ST_OUT=$@ $(STA) -no_init -no_splash -exit char/verilog.tcl
 
 # ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+$(FIFO)/fifo_bd.v: block/fifo_bd/generate.tcl
+	$(TCLSH) $< $@
+
+# the flow's own messages go to its log, and its summary lines are shown
+$(ROUTED) &: $(FIFO)/fifo_bd.v block/fifo_bd/flow.tcl $(LEFS) build/lib/st_tt_1p20V_25C.lib
+	ST_VERILOG=$< ST_LEFS="$(LEFS)" ST_LIBS=build/lib/st_tt_1p20V_25C.lib ST_OUT=$(FIFO) \
+	$(OPENROAD) -no_init -no_splash -exit block/fifo_bd/flow.tcl > $(FIFO)/flow.log 2>&1 \
+	    || { tail -n 20 $(FIFO)/flow.log; exit 1; }
+	grep '^flow: ' $(FIFO)/flow.log
+
+$(FIFO)/fifo_bd.gds: $(FIFO)/routed.def block/fifo_bd/merge.py $(LEFS) $(LAYOUTS)
+	$(PYTHON_EXE) block/fifo_bd/merge.py --def $< --map $(KIT_MAP) --out $@ \
+	    --lef $(KIT_CELLS)/lef/sg13g2_tech.lef --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef \
+	    $(LEFS:%=--lef %) --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds $(LAYOUTS:%=--gds %)
+
+block: $(ROUTED) $(FIFO)/fifo_bd.gds
+
+routecheck: $(ROUTED)
+	ST_ODB=$(FIFO)/routed.odb ST_DRC=$(FIFO)/drc.rpt $(OPENROAD) -no_init -no_splash -exit block/routecheck.tcl
+
+# ----------------------------------------------------------------------------
 # Committed views
 # ----------------------------------------------------------------------------
 
@@ -74,8 +104,16 @@ test:
 pincheck: $(LEFS)
 	ST_LEFS="$(LEFS)" ST_CELLS="$(CELLS)" $(OPENROAD) -no_init -no_splash -exit tech/pincheck.tcl
 
+# FIFO_NETLIST=build/block/fifo_bd/fifo_bd.v FIFO_SDF= tests the block
+# before place and route
+FIFO_NETLIST ?= build/block/fifo_bd/routed.v
+FIFO_SDF     ?= build/block/fifo_bd/routed.sdf
+
+gatelevel: $(VERILOG) $(FIFO_NETLIST) $(FIFO_SDF)
+	$(TCLSH) block/fifo_bd/gatelevel.tcl -netlist $(FIFO_NETLIST) $(if $(FIFO_SDF),-sdf $(FIFO_SDF))
+
 rebuild:
-	rm -rf build/schematic build/gds build/mag build/lef build/tmp build/extracted build/char build/lib build/verilog
+	rm -rf build/schematic build/gds build/mag build/lef build/tmp build/extracted build/char build/lib build/verilog build/block
 	$(MAKE) all
 
 signoff:
@@ -93,6 +131,9 @@ check:
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,rebuild,$(MAKE) --no-print-directory rebuild)
 	$(call timed,pincheck,$(MAKE) --no-print-directory pincheck)
+	$(call timed,block,$(MAKE) --no-print-directory block)
+	$(call timed,routecheck,$(MAKE) --no-print-directory routecheck)
+	$(call timed,gatelevel,$(MAKE) --no-print-directory gatelevel)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:

@@ -300,11 +300,107 @@ at one grid point and at its sharp bends, and every delay and slew was within
 5% or 2 ps of the library. Pin capacitance, leakage and the energies were
 within its factor of 1.35.
 
-5 Sign-off
+5 Routed block
+==============
+
+5.1 Bundled-data FIFO
+---------------------
+
+fifo_bd is a four-phase bundled-data FIFO, 8 bits wide and 4 stages deep,
+placed and routed with the kit's cells so that every row cell of the library
+is used in a real block. Each stage is controlled by an st_c2_1, whose output
+c_i rises when the stage before holds a token and the stage after is empty,
+and falls when the stage before is empty and the stage after has taken the
+token. Each stage holds its byte in eight sg13g2_dlhq_1 latches, whose gate
+is the inverse of c_i, so the latches are transparent while the stage is
+empty and close as c_i rises. A sg13g2_dlygate4sd1_1 on each request between
+stages keeps the next stage's latches open until the byte has passed the
+latches before them.
+
+The input request passes through st_ac2_1, with rin on A and rin delayed by
+two sg13g2_dlygate4sd3_1 on P. The request into the first stage therefore
+rises only after that delay, which stands for the settling of the data, and
+falls as soon as rin falls. A reset (rst_n low) forces both inputs of every
+C-element low, which empties every stage. The structural Verilog is written
+by block/fifo_bd/generate.tcl, so the block needs no synthesis.
+
+The ports are listed below.
+
+========= ========= ====================================================
+port      direction function
+========= ========= ====================================================
+rst_n     input     reset, active low, with rin and aout held low
+rin       input     input request
+ain       output    input acknowledge
+din[7:0]  input     input data
+rout      output    output request
+aout      input     output acknowledge
+dout[7:0] output    output data
+========= ========= ====================================================
+
+Both channels follow the four-phase protocol with early data validity. The
+sender sets din before it raises rin and holds it until ain has risen, and
+it raises rin again only after ain has fallen. dout is valid while rout is
+high, and the receiver raises aout after it has taken the byte and lowers
+it after rout has fallen. A full stage needs an empty stage behind it, so
+the four stages hold at most two bytes.
+
+5.2 Place and route
+-------------------
+
+block/fifo_bd/flow.tcl places and routes the block in OpenROAD with the
+kit's own sg13g2_tech.lef, a die origin of 0,0 on CoreSite, tracks of
+0.48 um in x and 0.42 um in y on Metal1 to Metal5, st_tap_1 by tapcell,
+st_fill_1 with the kit's fill and decap cells by filler_placement, and a
+Metal4 and Metal5 ring for the supplies. Taps are placed 10 um apart, so
+every tie is well within the kit's 20 um latch-up distance. The detailed
+router runs with seed 1 on two threads, and two runs give the same DEF. The
+figures below come from the run of 2026-12-22 (``make block`` within ``make
+check``), printed by the flow and by the route check.
+
+========================== ==============================================
+figure                     value
+========================== ==============================================
+instances                  220: 57 logic, 30 st_tap_1, 133 fill and decap
+core                       47.52 x 49.14 um (2335.1 um2), 13 rows
+die                        62.88 x 64.26 um (4040.7 um2)
+utilisation                0.578 (logic and taps over the core)
+wire length                858 um (Metal2 and Metal3)
+detailed-route violations  0
+pins without access point  none of 159 signal pins (block/routecheck.tcl)
+run time                   3.6 s for the flow and the GDS merge
+========================== ==============================================
+
+5.3 Gate-level test and throughput
+----------------------------------
+
+block/fifo_bd/gatelevel.tcl simulates the routed netlist in Icarus with the
+library's Verilog and the kit's own sg13g2_stdcell.v and sg13g2_udp.v, and
+annotates the SDF that the flow writes at tt. The testbench resets the
+block, sends 64 bytes from seed 3911 with random sender and receiver delays
+(slow receiver in one quarter, slow sender in another), and then 32 bytes
+with an environment that answers at once, and checks every byte in order.
+Icarus annotates the kit cells and the wires from the SDF but skips every
+COND entry, so the C-elements keep the delays of their specify blocks (tt,
+96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
+latches' set-up and hold are not judged by this test.
+
+The run of 2026-12-22 (``make gatelevel`` within ``make check``) passed 64
+bytes in order, and the cycle at full rate was 2.170 ns, 461 million bytes a
+second. The input stage limits the cycle. Summed by hand from the same
+delays, its loop (rin rising through the two delay gates, st_ac2_1, the
+AND gate, st_c2_1 and the buffer to ain, then rin falling through st_ac2_1,
+the AND gate, st_c2_1 and the buffer) comes to 2.113 ns before wires,
+within 3% of the simulation. 0.713 ns of it is the delay line, which is the
+margin given to the sender's data.
+
+6 Sign-off
 ==========
 
-The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``, signoff
-1.6c) ended SIGNOFF OPEN. The checks and their outcomes are given below.
+The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml`` within
+``make check``, signoff 1.6c) ended SIGNOFF PASS, with spec and goals not
+applicable because no specification row or goal is set yet. The checks and
+their outcomes are given below.
 
 ========= ======== ============================================================
 check     items    outcome
@@ -319,12 +415,12 @@ logic     9 of 9   pass, both C-elements at tt and ss
 liberty   30 of 30 pass, both libraries
 arcs      62 of 62 pass, both C-elements at tt and ss
 rebuilt   7 of 7   pass, committed LEF, Liberty and Verilog equal the build
+routed    6 of 6   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass
 faults    1 of 1   pass, pin A of st_c2_1 moved off its Metal2 track is caught
-routed    0 of 1   open, no routed block yet
 ========= ======== ============================================================
 
-The routed check waits for the FIFO block, and it stands on signoff/pending
-with the parts of the library not yet built. The density and antenna rules
-are not run on single cells, and the tap's well ties are judged only in a
-routed block.
+The density and antenna rules are not run on single cells. The verdict
+covers only the cells built so far. signoff/pending still lists the cells,
+benches, studies and faults of the library not yet built, so no release is
+cut.

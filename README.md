@@ -19,14 +19,17 @@ make check
 |---|---|
 | `bash .ci/install` | installs the packages that the machine lacks (apt) and checks for signoff and the kit |
 | `make` | builds every view of the listed cells into build/: filled schematics, GDS, .mag, LEF, extracted netlists, Liberty at tt and ss, and the Verilog with specify delays |
-| `make check` | runs the unit tests, rebuilds everything from source, runs the pin check and runs `signoff run signoff/stlib.toml` whole |
+| `make block` | generates, places and routes the FIFO block in build/block/fifo_bd: routed.odb, DEF, Verilog, SDF and a merged GDS |
+| `make routecheck` | reads the block's detailed-route violations and pin access |
+| `make gatelevel` | runs the routed FIFO in Icarus with 64 bytes and checks them in order |
+| `make check` | runs the unit tests, rebuilds everything from source, runs the pin check, builds and checks the block and runs `signoff run signoff/stlib.toml` whole |
 | `make views` | copies the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk` by default in CI). `bash .ci/run` is what CI runs: the set-up, then `make check`, then the pending list.
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA, Tcl 8.6, GNU make and the machine's `signoff` command. `signoff` is the project's sign-off: its last line is the verdict, and only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
+The project needs Magic, Netgen, ngspice, KLayout with its Python module, OpenROAD, OpenSTA, Yosys, Icarus Verilog, Tcl 8.6, GNU make and the machine's `signoff` command. `signoff` is the project's sign-off: its last line is the verdict, and only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending. signoff/pending also lists every cell, bench, study and fault of the library not yet built, and no release is cut while it holds a row.
 
 ## Layout of the repository
 
@@ -36,6 +39,7 @@ The project needs Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA, Tcl 8.6, G
 | magic/ | slice library, C-element slice, generator driver, LEF pass |
 | cells/NAME/ | schematic template, size tables, layout generator, Verilog body |
 | char/ | characteriser, Liberty writer and the Verilog specify writer |
+| block/ | route check, and the FIFO block fifo_bd: Verilog generator, flow, GDS merge and gate-level testbench |
 | lef/ lib/ verilog/ | committed LEF abstracts, Liberty and Verilog, written by `make views` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | tcltest suites, cases, planted faults |
