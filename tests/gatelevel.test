@@ -65,40 +65,40 @@ proc run {netlist args} {
 # ----------------------------------------------------------------------------
 
 test gatelevel-1.1 {the kit's sorry and timing-check lines pass with 64 bytes} -body {
-    dict get [judge pass.log] bytes
+    dict get [judge pass.out] bytes
 } -result 64
 
 test gatelevel-1.2 {a warning on the netlist} -body {
-    judge warning.log
+    judge warning.out
 } -returnCodes error \
   -result {simulator printed: build/block/fifo_bd/routed.v:61: warning: implicit definition of wire 'g_9'.}
 
 test gatelevel-1.3 {a warning on the kit that is not a known one} -body {
-    judge kit_warning.log
+    judge kit_warning.out
 } -returnCodes error -match glob -result {simulator printed: */sg13g2_stdcell.v:1003: warning: Port 3 *}
 
 test gatelevel-1.4 {the sorry line on a file other than the kit's} -body {
-    judge sorry_elsewhere.log
+    judge sorry_elsewhere.out
 } -returnCodes error -result {simulator printed: verilog/st_cells.v:44: sorry: ifnone with an edge-sensitive path is not supported.}
 
 test gatelevel-1.5 {a garbled RESULT line} -body {
-    judge garbled.log
+    judge garbled.out
 } -returnCodes error -match glob -result {RESULT line holds cycle_ns '1.3.20', not a number: *}
 
 test gatelevel-1.6 {no RESULT line} -body {
-    judge no_result.log
+    judge no_result.out
 } -returnCodes error -result {no RESULT line in the simulator output}
 
 test gatelevel-1.7 {63 bytes} -body {
-    judge bytes_63.log
+    judge bytes_63.out
 } -returnCodes error -result {63 bytes of 64 received}
 
 test gatelevel-1.8 {one byte read wrong} -body {
-    judge byte_error.log
+    judge byte_error.out
 } -returnCodes error -result {errors=1 (bench: 639.17 ns: byte 59 read 7c, sent 74)}
 
 test gatelevel-1.9 {a run stopped by the time limit} -body {
-    judge timeout.log
+    judge timeout.out
 } -returnCodes error -result {timed out at 20000.0 ns after 17 bytes}
 
 test gatelevel-1.10 {a RESULT line short of a field} -body {
