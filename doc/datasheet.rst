@@ -22,10 +22,10 @@ tt     mos_tt  1.20 V  25 C
 ss     mos_ss  1.08 V  125 C
 ====== ======= ======= ============
 
-The cells drawn so far are st_c2_1, st_ac2_1, st_tap_1 and st_fill_1. The
-single-track buffers, GasP stage, completion detectors and the remaining
-C-element follow, and every one of them stands on signoff/pending until it is
-built.
+The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_tap_1 and
+st_fill_1. The dynamic single-track buffer, the GasP stage, the completion
+detectors and the remaining C-element follow, and every one of them stands
+on signoff/pending until it is built.
 
 2 Slice plan
 ============
@@ -117,17 +117,18 @@ The following must be kept by every generator.
 -------------
 
 The cells drawn so far are listed below. Areas are the figures
-CELL.area_um2 of the sign-off run of 2026-12-22 (``signoff run
+CELL.area_um2 of the sign-off runs of 2026-12-22 (``signoff run
 signoff/stlib.toml``, signoff 1.6c), which equal the boundary.
 
-========= =========================================== ========= ===== ============== =========
-cell      function                                    ports     sites size (um)      area um2
-========= =========================================== ========= ===== ============== =========
-st_c2_1   two-input C-element with staticizer         A B Y     7     3.36 x 3.78    12.701
-st_ac2_1  asymmetric C-element, P gates the rise of Y A P Y     7     3.36 x 3.78    12.701
-st_tap_1  well and substrate tap                      none      2     0.96 x 3.78    3.629
-st_fill_1 filler with rail ties                       none      1     0.48 x 3.78    1.814
-========= =========================================== ========= ===== ============== =========
+========== =========================================== ============== ===== ============== =========
+cell       function                                    ports          sites size (um)      area um2
+========== =========================================== ============== ===== ============== =========
+st_c2_1    two-input C-element with staticizer         A B Y          7     3.36 x 3.78    12.701
+st_ac2_1   asymmetric C-element, P gates the rise of Y A P Y          7     3.36 x 3.78    12.701
+st_sstfb_1 1-of-2 static single-track full buffer      L0 L1 R0 R1 RN 50    24.00 x 3.78   90.720
+st_tap_1   well and substrate tap                      none           2     0.96 x 3.78    3.629
+st_fill_1  filler with rail ties                       none           1     0.48 x 3.78    1.814
+========== =========================================== ============== ===== ============== =========
 
 Every cell also has the rails VDD and VSS. The pins of both C-elements sit
 on the tracks below.
@@ -179,6 +180,155 @@ cell      next Y
 st_c2_1   A when A = B, otherwise Y
 st_ac2_1  0 when A = 0, 1 when A = P = 1, otherwise Y
 ========= ===========================================
+
+3.4 Static single-track full buffer
+-----------------------------------
+
+st_sstfb_1 is a 1-of-2 static single-track full buffer. It passes one token
+a transaction from its left channel (L0, L1) to its right channel (R0, R1),
+each channel being two single-track rails on which a high rail is a token of
+that value. A rail is driven high by its sender and low by its receiver, and
+between those pulses it is held statically by the side that drove it last,
+as the static single-track protocol requires. The stage holds one token.
+
+The ports are listed below.
+
+===== ========= =================================================
+port  direction function
+===== ========= =================================================
+L0 L1 inout     left channel, driven high by the stage before and
+                low by this stage
+R0 R1 inout     right channel, driven high by this stage and low
+                by the stage after
+RN    input     reset, active low
+===== ========= =================================================
+
+The stage follows the description of the single-track full buffer in
+"Theory, Implementations and Applications of Single-Track Designs",
+section 2.3.4, and of the static single-track interface in section 2.3.5.
+Only the text of those sections is available, so the transistor table below
+is this library's own. The last column gives the sentence of the reference
+that each group follows, or says that the group is the library's own.
+
+============== ==== ============ ======= ========================================= ==========================================
+devices        type size         gate    role                                      follows
+============== ==== ============ ======= ========================================= ==========================================
+XN1 XN2        N    wn_eval      L0, L1  evaluate: a token on L lowers S0 or S1    2.3.4, the token "is processed lowering
+                                                                                   the state signal S"
+XN3            N    wn_foot      B       foot of both evaluate paths, off while R  2.3.4, B "deactivates the NMOS transistor
+                                         holds a token                             at the bottom of the N-stack"
+XP1 XP2        P    wp_pre       B       restore S0 and S1 while R holds a token   2.3.4, "activates the two PMOS transistors
+                                                                                   at the top of the N-stack, restoring S"
+XP3 XP4        P    wp_keep,     A       keep S0 and S1 high while both are high   library's own (dynamic node keeper)
+                    l_keep
+XP5 XP6 XN4    P, N wp_scd,      S0, S1  A = NAND(S0, S1), the state completion    2.3.4, the SCD asserts A
+XN5                 wn_scd
+XP7 XP8 XN6    P, N wp_rcd,      R0, R1  B = NOR(R0, R1), the right completion     2.3.4, the RCD asserts B when R is empty
+XN7                 wn_rcd
+XP9 XP10       P    wp_drive     S0, S1  sender's pulsed pull-up of R0, R1 (M1)    2.3.5, "driving the wire high by turning
+                                                                                   M1 on"
+XN8 XN9        N    wn_hold      S0, S1  hold-low, off while the sender drives     2.3.5, M2 is on while the wire is idle low
+                                         (M2)
+XN10 XN11      N    wn_hold,     K0, K1  hold-low holder (M3)                      2.3.5, "INV_HI turns M3 on" to drive the
+                    l_hold                                                         wire low
+XP11 XP12 XN12 P, N wp_hi, wn_hi R0, R1  INV_HI, K = not R, a high threshold       2.3.5, INV_HI
+XN13
+XN14 XN15      N    wn_drive     A       receiver's pulsed pull-down of L0, L1     2.3.5, "the receiver drives the wire low
+                                         (M6)                                      by turning M6 on"
+XP13 XP14      P    wp_hold      A       hold-high, off while the receiver drives  2.3.5, M5 is on while the wire is idle
+                                         (M5)
+XP15 XP16      P    wp_hold,     M0, M1  hold-high holder (M4)                     2.3.5, INV_LO "turns M4 on which then
+                    l_hold                                                         statically drives the wire high"
+XP17 XP18 XN16 P, N wp_lo, wn_lo L0, L1  INV_LO, M = not L, a low threshold        2.3.5, INV_LO
+XN17
+XP19 XN18      P, N wp_rst_inv,  RN      RST = not RN                              library's own (reset)
+                    wn_rst_inv
+XP20 XP21      P    wp_rst       RN      reset raises S0 and S1                    library's own (reset)
+XN19 to XN22   N    wn_rst       RST     reset empties L0 L1 R0 R1                 library's own (reset)
+============== ==== ============ ======= ========================================= ==========================================
+
+A transaction runs as follows. With R empty, B is high. A token raising L0
+turns on XN1, so S0 falls, XP9 raises R0 and A rises. A turns on XN14,
+which pulls L0 low, and turns off XP13, so the stage's own hold-high lets
+go of L0 first. R0 high brings B low, so XP1 restores S0, which ends the
+pulse on R0 and, through the NAND, the pulse on A. R0 is then held high by
+the next stage's hold-high until that stage takes the token, and L0 is held
+low by the hold-low of the stage before. The pulse on S0 thus lasts three
+transitions (S0, R0, B), as in the reference, but its width is measured
+here rather than taken as a limit.
+
+Every channel rail is driven at all times outside a hand-over. The
+hold-high and hold-low holders and the keepers on S are the only devices
+longer than 0.13 um. Reset (RN low) raises S0 and S1, which brings A low,
+and empties all four rails, so B rises. The reset NMOS devices must pull a
+full rail low against the next stage's hold-high, whose holder is long.
+
+The sizes of st_sstfb_1 are listed below, from cells/st_sstfb_1/sizes.tcl.
+They are the first sizing, equal to sizes.first.tcl.
+
+======================= =========== ================================================
+size                    value um    devices
+======================= =========== ================================================
+wn_eval                 0.64        XN1 XN2
+wn_foot                 0.64        XN3
+wp_pre                  0.50        XP1 XP2
+wp_keep, l_keep         0.15, 0.40  XP3 XP4
+wp_scd, wn_scd          0.50, 0.50  XP5 XP6, XN4 XN5
+wp_rcd, wn_rcd          0.64, 0.30  XP7 XP8, XN6 XN7
+wp_drive                1.00        XP9 XP10, drawn as two fingers of 0.50
+wn_hold, l_hold         0.30, 0.40  XN8 XN9 at 0.13 um long, XN10 XN11 at l_hold
+wp_hi, wn_hi            0.50, 0.15  XP11 XP12, XN12 XN13
+wn_drive                0.64        XN14 XN15
+wp_hold, l_hold         0.30, 0.40  XP13 XP14 at 0.13 um long, XP15 XP16 at l_hold
+wp_lo, wn_lo            0.15, 0.50  XP17 XP18, XN16 XN17
+wp_rst_inv, wn_rst_inv  0.30, 0.15  XP19, XN18
+wp_rst                  0.30        XP20 XP21
+wn_rst                  0.30        XN19 to XN22
+======================= =========== ================================================
+
+The layout is drawn by cells/st_sstfb_1/st_sstfb_1.tcl on the same slice
+library as the C-elements, in seven blocks from left to right: the receiver
+of L0, the receiver of L1, the NAND with the B gates, the reset, the sender
+of R0, the NOR, and the sender of R1. Nets between blocks (E, S0, S1, A, B
+and RST) run on Metal2 at the heights of Metal1 tracks 2 to 6, and nets
+inside a block on four Metal1 rows in the gap between the bands. The
+generator's header holds the stick diagram. The pins are placed as below,
+all on Metal1 track 7, so that abutted stages line up channel by channel.
+
+===== ============== ==============
+pin   Metal2 track   Metal1 track
+===== ============== ==============
+L0    5 (x 2.40)     7 (y 2.94)
+L1    14 (x 6.72)    7 (y 2.94)
+RN    30 (x 14.40)   7 (y 2.94)
+R0    37 (x 17.76)   7 (y 2.94)
+R1    45 (x 21.60)   7 (y 2.94)
+===== ============== ==============
+
+The generator labels S0, S1, A, B, K0, K1, M0, M1 and RST, and the netlist
+that ``signoff extract`` writes keeps them (in lower case) for the benches.
+The rules below shaped the layout, in addition to those of section 2.3.
+
+- Metal1 rows on tracks 3 and 6 clear the contact straps (M1.b) only if
+  the contacts keep to the rail side of each band, with NMOS cuts ending at
+  y = 0.925 and PMOS cuts starting at y = 2.855, so each contact has one
+  cut.
+- A contact needs 0.30 um of diffusion even beside a 0.15 um device
+  (Cnt.c), and the step costs 0.03 um of gate spacing (Gat.d).
+- A strap that joins N and P one column away leaves too little room for a
+  poly contact (M1.b), so such poly contacts move 0.09 um away from it.
+- Two vias of one net must stay 0.22 um apart (V1.b). Where they would not,
+  one is dropped and the two are joined on Metal1.
+- A pin's 0.72 um Metal2 stub blocks the Metal2 tracks on either side of
+  it (M2.b), which is why the pins share track 7 and passing Metal2 uses the
+  heights of tracks 2 to 5.
+- A 1.0 um PMOS would reach below y = 2.32, too near a poly contact on the
+  upper gap row, so the drivers are folded into two fingers.
+- The pin check needs every Metal2 shape of a pin net on a track, so pin
+  nets are wired on Metal1 only, apart from their stubs.
+- The LEF lists the pins in the order they are drawn, and signoff's lvs
+  compares it with the schematic's port order, so pins are drawn in that
+  order.
 
 4 Timing and power
 ==================
@@ -300,6 +450,84 @@ at one grid point and at its sharp bends, and every delay and slew was within
 5% or 2 ps of the library. Pin capacitance, leakage and the energies were
 within its factor of 1.35.
 
+4.4 Ring bench of st_sstfb_1
+----------------------------
+
+bench/ring_sstfb.sp runs rings of nine st_sstfb_1 on the netlist that
+``signoff extract`` writes, as signoff's bench ring_sstfb at tt and ss. The
+rings hold one token of value 0, one of value 1, and two, three and four
+tokens of both values, placed by ``.ic`` on the channel wires with RN held
+high. Every figure is taken over 20 transactions on channel 0 after 4 to
+warm up, and the run stops by count. A ring that completes fewer
+transactions prints a verdict of 0 and leaves its figures out. bench/ring.tcl
+reads the log and prints the figures below, whose definitions follow. The
+same run holds a ring of five sg13g2_inv_1, each driving four like it, for
+the FO4 delay.
+
+============ ===============================================================
+figure       definition
+============ ===============================================================
+cycle_ps     mean interval between transactions on channel 0 (either rail),
+             the least over one to four tokens
+latency_ps   one-token ring period over nine, the greater of values 0 and 1
+energy_fj    charge from VDD times VDD over the counted transactions and nine
+             stages, less leakage, the greatest over the token counts
+fo4_ps       FO4 delay of sg13g2_inv_1 in the same run
+verdict      1 when every ring completed its transactions
+s_pulse_ps   width of the low pulse on S0 of one stage, one-token ring
+a_pulse_ps   width of the high pulse on A of one stage, one-token ring
+============ ===============================================================
+
+The figures of the run of 2026-12-22 (``signoff sim signoff/stlib.toml
+ring_sstfb`` on the extracted netlist, and with ``--schematic`` on the
+filled schematic) are given below, with each figure's limit as a [[spec]]
+row of signoff/stlib.toml. The limits are about 10% past the worst extracted
+corner, so that a change which slows the cell fails sign-off. The pulse
+widths are measured and bound nothing.
+
+============ ============ ============ ============ ============ ==============
+figure       schematic tt schematic ss extracted tt extracted ss limit
+============ ============ ============ ============ ============ ==============
+cycle_ps     361.0        568.7        643.2        1044.6       at most 1150
+latency_ps   104.2        164.3        174.5        286.5        at most 315
+energy_fj    45.4         35.6         73.8         59.4         at most 81
+fo4_ps       78.3         121.5        66.3         104.5        60 to 135
+verdict      1            1            1            1            at least 1
+s_pulse_ps   165.0        263.5        270.8        447.5        none
+a_pulse_ps   162.6        262.2        261.8        440.3        none
+============ ============ ============ ============ ============ ==============
+
+Three tokens give the least cycle. Four tokens congest the ring, whose
+cycle then rises to 777 ps at tt. The extracted cell is about 70% slower
+than its schematic, because its 24 um of Metal2 and Metal1 add 30.2 fF of
+wiring, 8.9 fF of it on S0. Note that the FO4 of the extracted run comes
+from the kit inverter's layout and that of the schematic run from its
+netlist.
+
+The reference counts in transitions, which are gate delays. They are set
+beside the extracted figures in FO4 of the same run below. Each is a measured
+figure here and no limit.
+
+==================== =================== ============ ============
+figure               reference           tt, FO4      ss, FO4
+==================== =================== ============ ============
+cycle                6 transitions       9.70         10.00
+forward latency      2 transitions       2.63         2.74
+pulse width on S     3 transitions       4.08         4.28
+pulse width on A     3 transitions       3.95         4.21
+==================== =================== ============ ============
+
+Two figures were compared with a count by hand. Channel 0 of the
+three-token ring (extracted, tt) was printed as text by bench/waveform.tcl,
+and the 19 transactions between 2.34 ns and 13.92 ns give 643 ps per
+transaction, equal to cycle_ps. The period of one rail alone would read
+about 1930 ps. The energy was compared with the capacitance that swings
+once per stage and transaction in the extracted netlist (channel wire and
+pins 8.56 fF, S0 12.57 fF, A 10.51 fF, B 7.36 fF, K0 2.58 fF, M0 2.34 fF,
+wiring, gates and junctions), 43.9 fF in all, which at 1.2 V gives 63 fJ
+against 73.8 fJ from the bench. The rest is partial swings and
+short-circuit current.
+
 5 Routed block
 ==============
 
@@ -316,6 +544,11 @@ is the inverse of c_i, so the latches are transparent while the stage is
 empty and close as c_i rises. A sg13g2_dlygate4sd1_1 on each request between
 stages keeps the next stage's latches open until the byte has passed the
 latches before them.
+
+The block also holds a lane of nine st_sstfb_1 in a ring, whose RN is the
+block's rst_n, so that the single-track slice is placed and routed with the
+rest. Reset empties the ring, which then stays idle, and the gate-level
+test checks that every rail of the lane is low after reset.
 
 The input request passes through st_ac2_1, with rin on A and rin delayed by
 two sg13g2_dlygate4sd3_1 on P. The request into the first stage therefore
@@ -352,24 +585,33 @@ block/fifo_bd/flow.tcl places and routes the block in OpenROAD with the
 kit's own sg13g2_tech.lef, a die origin of 0,0 on CoreSite, tracks of
 0.48 um in x and 0.42 um in y on Metal1 to Metal5, st_tap_1 by tapcell,
 st_fill_1 with the kit's fill and decap cells by filler_placement, and a
-Metal4 and Metal5 ring for the supplies. Taps are placed 10 um apart, so
-every tie is well within the kit's 20 um latch-up distance. The detailed
-router runs with seed 1 on two threads, and two runs give the same DEF. The
-figures below come from the run of 2026-12-22 (``make block`` within ``make
-check``), printed by the flow and by the route check.
+Metal4 and Metal5 ring for the supplies. Taps are placed 26 um apart in a
+row and staggered between rows, so a well has a tie every 13 um, well
+within the kit's 20 um latch-up distance, and the 24 um of st_sstfb_1 fit
+between two taps. The detailed router runs with seed 1 on two threads, and
+two runs give the same DEF. The figures below come from the run of
+2026-12-22 (``make block`` and ``make routecheck``), printed by the flow
+and by the route check.
 
 ========================== ==============================================
 figure                     value
 ========================== ==============================================
-instances                  220: 57 logic, 30 st_tap_1, 133 fill and decap
-core                       47.52 x 49.14 um (2335.1 um2), 13 rows
-die                        62.88 x 64.26 um (4040.7 um2)
-utilisation                0.578 (logic and taps over the core)
-wire length                858 um (Metal2 and Metal3)
+instances                  311: 66 logic (9 of them st_sstfb_1), 38
+                           st_tap_1, 207 fill and decap
+core                       61.44 x 64.26 um (3948.1 um2)
+die                        76.80 x 79.38 um (6096.4 um2)
+utilisation                0.556 (logic and taps over the core)
+wire length                1542 um
 detailed-route violations  0
-pins without access point  none of 159 signal pins (block/routecheck.tcl)
-run time                   3.6 s for the flow and the GDS merge
+pins without access point  none of 204 signal pins (block/routecheck.tcl)
+run time                   5.6 s for the flow and the GDS merge
 ========================== ==============================================
+
+The flow writes an SDF of the block at tt from the kit's typical Liberty
+and the library's, with wire parasitics estimated from the global routes.
+st_sstfb_1 has no Liberty yet, and Icarus refuses SDF interconnect delays
+on its ports, so its nine instances are taken out of the timing network
+before the SDF is written, and the SDF covers the rest of the block.
 
 5.3 Gate-level test and throughput
 ----------------------------------
@@ -385,42 +627,44 @@ COND entry, so the C-elements keep the delays of their specify blocks (tt,
 96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
 latches' set-up and hold are not judged by this test.
 
-The run of 2026-12-22 (``make gatelevel`` within ``make check``) passed 64
-bytes in order, and the cycle at full rate was 2.170 ns, 461 million bytes a
-second. The input stage limits the cycle. Summed by hand from the same
-delays, its loop (rin rising through the two delay gates, st_ac2_1, the
-AND gate, st_c2_1 and the buffer to ain, then rin falling through st_ac2_1,
-the AND gate, st_c2_1 and the buffer) comes to 2.113 ns before wires,
-within 3% of the simulation. 0.713 ns of it is the delay line, which is the
-margin given to the sender's data.
+The run of 2026-12-22 (``make gatelevel``) passed 64 bytes in order, and
+the cycle at full rate was 2.190 ns, 457 million bytes a second. The input
+stage limits the cycle. Summed by hand from the same delays, its loop (rin
+rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1 and the
+buffer to ain, then rin falling through st_ac2_1, the AND gate, st_c2_1 and
+the buffer) comes to 2.161 ns with the wires, within 2% of the simulation.
+0.72 ns of it is the delay line, which is the margin given to the sender's
+data.
 
 6 Sign-off
 ==========
 
-The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml`` within
-``make check``, signoff 1.6c) ended SIGNOFF PASS, with spec and goals not
-applicable because no specification row or goal is set yet. The checks and
-their outcomes are given below.
+The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``, signoff
+1.6c) judged the five cells, the ring bench and the routed block. Its
+checks and their outcomes are given below. The one failing check, the
+Liberty of st_sstfb_1, stands on signoff/pending, so the verdict in CI is
+SIGNOFF OPEN.
 
 ========= ======== ============================================================
 check     items    outcome
 ========= ======== ============================================================
-drc       4 of 4   pass, all four cells
-abutment  1 of 1   pass, 84 side-by-side junctions in 10 rows with kit cells
-lvs       8 of 8   pass
-pex       4 of 4   pass
-lef       12 of 12 pass
-original  2 of 2   pass, the cells with devices
-logic     9 of 9   pass, both C-elements at tt and ss
-liberty   30 of 30 pass, both libraries
+drc       5 of 5   pass, all five cells
+abutment  1 of 1   pass, every pair of row cells with kit cells, 10 rows
+lvs       10 of 10 pass
+pex       5 of 5   pass
+lef       15 of 15 pass
+original  3 of 3   pass, the cells with devices
+logic     10 of 10 pass, both C-elements at tt and ss, st_sstfb_1 by its ring
+liberty   30 of 32 open, st_sstfb_1 has no Liberty yet at tt and ss
 arcs      62 of 62 pass, both C-elements at tt and ss
-rebuilt   7 of 7   pass, committed LEF, Liberty and Verilog equal the build
-routed    6 of 6   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
+spec      5 of 5   pass, the ring bench rows of st_sstfb_1 at tt and ss
+rebuilt   8 of 8   pass, committed LEF, Liberty and Verilog equal the build
+routed    7 of 7   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass
 faults    1 of 1   pass, pin A of st_c2_1 moved off its Metal2 track is caught
 ========= ======== ============================================================
 
-The density and antenna rules are not run on single cells. The verdict
-covers only the cells built so far. signoff/pending still lists the cells,
-benches, studies and faults of the library not yet built, so no release is
-cut.
+The density and antenna rules are not run on single cells, and the routed
+block's timing, antennas and density are not checked by sign-off.
+signoff/pending still lists the cells, benches, studies and faults of the
+library not yet built, so no release is cut.

@@ -12,9 +12,12 @@ namespace eval slice {
     variable p_top        3.30   ;# pFET 0.33 from the n tie (pSD.i, pSD.d1)
     variable p_bottom_min 2.32   ;# P-diffusion 0.14 from a poly contact on t2
 
-    # gap rows for poly contacts, Metal1 tracks k = 4 and 5
+    # gap rows for poly contacts, Metal1 tracks k = 4 and 5, and the outer
+    # rows on tracks 3 and 6 that slice::four_rows opens
+    variable t0           1.26
     variable t1           1.68
     variable t2           2.10
+    variable t3           2.52
 
     # contact windows, clear of pin pads on t1 and t2
     variable n_cont_lo    0.55
@@ -33,6 +36,7 @@ namespace eval slice {
     variable pad          0.30   ;# poly pad around a poly contact (Cnt.d)
     variable m1_end       0.05   ;# M1.c1
     variable m1_width     0.16
+    variable m1_space     0.18   ;# M1.b
     variable via          0.20   ;# Magic's drawn via1, which holds a 0.19 cut
 
     variable cell ""
@@ -129,6 +133,21 @@ proc slice::port_label {name layer x1 y1 x2 y2 class use} {
     port use $use
 }
 
+# Open the outer rows t0 and t3 for Metal1 wires along the cell. Contacts
+# keep to the rail side of each band, which leaves room for one cut, and
+# their straps end M1.b short of a wire as high as a Via1 pad on either row.
+proc slice::four_rows {} {
+    variable n_cont_hi
+    variable p_cont_lo
+    variable t0
+    variable t3
+    variable m1_space
+    variable m1_end
+    set h [expr {$::plan::via1_cut / 2.0 + $::plan::via1_side}]
+    set n_cont_hi [expr {$t0 - $h - $m1_space - $m1_end}]
+    set p_cont_lo [expr {$t3 + $h + $m1_space + $m1_end}]
+}
+
 # ----------------------------------------------------------------------------
 # Placement of device columns
 # ----------------------------------------------------------------------------
@@ -162,8 +181,11 @@ proc slice::heights {columns row} {
                 set tall [expr {max($tall, $value)}]
             }
         }
-        if {$tall == 0} {
-            set tall [expr {$::plan::cont + 2 * [set [namespace current]::cont_encl]}]
+
+        # a contact needs room for its cut beside a narrow gate
+        set least [expr {$::plan::cont + 2 * [set [namespace current]::cont_encl]}]
+        if {$tall == 0 || [dict get $column kind] eq "c" && $entry ne "-"} {
+            set tall [expr {max($tall, $least)}]
         }
         lappend result $tall
     }
@@ -203,7 +225,9 @@ proc slice::pitch {a b heights_a heights_b} {
 }
 
 # x of every column from x0, with each column's optional least distance
-# (key after) from the one before
+# (key after) from the one before. A column with key track moves right as
+# little as it must to come within that distance of a Metal2 track, so
+# that a pin pad on the track still meets its strap.
 proc slice::place {columns x0} {
     set n_heights [heights $columns n]
     set p_heights [heights $columns p]
@@ -217,7 +241,16 @@ proc slice::place {columns x0} {
         if {[dict exists $b after]} {
             set step [expr {max($step, [dict get $b after])}]
         }
-        lappend xs [ongrid [expr {[lindex $xs end] + $step}]]
+        set x [expr {[lindex $xs end] + $step}]
+        if {[dict exists $b track]} {
+            set pitch $::plan::m2_pitch
+            set slack [dict get $b track]
+            set nearest [expr {round($x / $pitch) * $pitch}]
+            if {abs($x - $nearest) > $slack + 1e-9} {
+                set x [expr {ceil($x / $pitch) * $pitch - $slack}]
+            }
+        }
+        lappend xs [ongrid $x]
     }
     return $xs
 }
@@ -270,11 +303,15 @@ proc slice::row {columns xs row} {
     set contact [expr {$row eq "n" ? "ndc" : "pdc"}]
     set straps [dict create]
 
-    # diffusion between neighbouring columns at the lower height
+    # diffusion between neighbouring columns at the lower height; two
+    # contact columns side by side stand on separate diffusions
     for {set i 1} {$i < [llength $columns]} {incr i} {
-        set a [dict get [lindex $columns [expr {$i - 1}]] $row]
-        set b [dict get [lindex $columns $i] $row]
+        set left [lindex $columns [expr {$i - 1}]]
+        set right [lindex $columns $i]
+        set a [dict get $left $row]
+        set b [dict get $right $row]
         if {$a eq "" || $b eq ""} continue
+        if {[dict get $left kind] eq "c" && [dict get $right kind] eq "c"} continue
         set h [expr {min([lindex $heights [expr {$i - 1}]], [lindex $heights $i])}]
         lassign [band $row $h] y1 y2
         rect $diff [lindex $xs [expr {$i - 1}]] $y1 [lindex $xs $i] $y2
@@ -294,6 +331,7 @@ proc slice::row {columns xs row} {
         }
         set half [expr {$cont / 2.0 + $slice::cont_encl}]
         rect $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        if {$entry eq "-"} continue
         lassign [cut_span $row $h] c1 c2
         set half [expr {$cont / 2.0}]
         rect $contact [expr {$x - $half}] $c1 [expr {$x + $half}] $c2
@@ -305,11 +343,10 @@ proc slice::row {columns xs row} {
 }
 
 # poly of every gate column: across the rows it gates, and into the gap
-# down to y_gap_lo or up to y_gap_hi where its contact sits
+# to the row (t0 to t3) or height that key pc names, where its contact or
+# a poly strap sits
 proc slice::gates {columns xs} {
     variable poly_end
-    variable t1
-    variable t2
     variable pad
     set n_heights [heights $columns n]
     set p_heights [heights $columns p]
@@ -328,7 +365,10 @@ proc slice::gates {columns xs} {
             lappend ends [expr {$y1 - $poly_end}] [expr {$y2 + $poly_end}]
         }
         if {[dict exists $column pc]} {
-            set y [set [dict get $column pc]]
+            set y [dict get $column pc]
+            if {![string is double -strict $y]} {
+                set y [set slice::$y]
+            }
             lappend ends [expr {$y - $pad / 2.0}] [expr {$y + $pad / 2.0}]
         }
         set ends [lsort -real $ends]
@@ -387,6 +427,26 @@ proc slice::via1 {x y} {
     set ex [expr {$::plan::via1_cut / 2.0 + $::plan::via1_end}]
     set ey [expr {$::plan::via1_cut / 2.0 + $::plan::via1_side}]
     rect m1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+}
+
+# Metal2 wire along x at height y between vias at x1 and x2, with the
+# endcap past each cut (M2.c1), or along y at x between y1 and y2
+proc slice::hbus {x1 x2 y} {
+    set e [expr {$::plan::via1_cut / 2.0 + $::plan::via1_end}]
+    set h [expr {$::plan::m2_width / 2.0}]
+    rect m2 [expr {min($x1, $x2) - $e}] [expr {$y - $h}] [expr {max($x1, $x2) + $e}] [expr {$y + $h}]
+}
+
+proc slice::vbus {x y1 y2} {
+    set e [expr {$::plan::via1_cut / 2.0 + $::plan::via1_end}]
+    set h [expr {$::plan::m2_width / 2.0}]
+    rect m2 [expr {$x - $h}] [expr {min($y1, $y2) - $e}] [expr {$x + $h}] [expr {max($y1, $y2) + $e}]
+}
+
+# label of an inner node, whose name extraction keeps for benches
+proc slice::node {name layer x y} {
+    box [ongrid $x] [ongrid $y] [ongrid $x] [ongrid $y]
+    label $name c $layer
 }
 
 # signal pin on Metal2 track i and Metal1 track k: Via1, Metal1 pad and a

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
-set cells {st_c2_1 st_ac2_1 st_tap_1 st_fill_1}
+set cells {st_c2_1 st_ac2_1 st_tap_1 st_fill_1 st_sstfb_1}
 set kit   ihp-sg13g2
 set pdk   /opt/pdk
 if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
@@ -138,7 +138,7 @@ test build-1.2 {make all writes nothing outside build} -body {
     compare $files_before $files_built
 } -result unchanged
 
-test build-1.3 {build holds every view of the four cells} -body {
+test build-1.3 {build holds every view of every cell} -body {
     set missing {}
     foreach cell $cells {
         foreach view [list gds/$cell.gds mag/$cell.mag lef/$cell.lef schematic/$cell.spice] {

@@ -287,5 +287,10 @@ test generate-5.1 {generator and schematic succeed on good input} -body {
     list [generate $cell] [schematic $template cells/$cell/sizes.tcl]
 } -result {{0 {}} {0 {}}}
 
+test generate-5.2 {generator and schematic succeed on st_sstfb_1} -body {
+    list [generate st_sstfb_1] [run $::tclsh tech/schematic.tcl cells/st_sstfb_1/st_sstfb_1.spice \
+        cells/st_sstfb_1/sizes.tcl build/schematic/st_sstfb_1.spice]
+} -result {{0 {}} {0 {}}}
+
 cleanupTests
 file delete -force $folder

@@ -24,14 +24,15 @@ namespace eval flow {
     variable ring_offset  0.84
 
     # Taps fall every two tap distances along a row, staggered between rows,
-    # so a well shared by two rows has a tie every 10 um. At 20 um, the ends
-    # of the rows would sit right at the 20 um limit of LU.a. sg13g2_fill_1 is
+    # so a well shared by two rows has a tie every 13 um, and the 24 um of
+    # st_sstfb_1 fit between two taps of one row. At 20 um, the ends of the
+    # rows would sit right at the 20 um limit of LU.a. sg13g2_fill_1 is
     # left out of the fillers because filler_placement chooses among masters
     # of one width in no set order, and st_fill_1 must be placed.
     variable tap_master   st_tap_1
-    variable tap_distance 10
+    variable tap_distance 13
     variable fillers      {sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 st_fill_1}
-    variable row_cells    {st_c2_1 st_ac2_1 st_tap_1 st_fill_1}
+    variable row_cells    {st_c2_1 st_ac2_1 st_sstfb_1 st_tap_1 st_fill_1}
 
     # ports of the timing view
     variable driver       sg13g2_buf_1
@@ -318,6 +319,20 @@ proc flow::main {} {
     write_def [file join $out routed.def]
     write_verilog [file join $out routed.v]
 
+    # summary
+    report_design_area
+    report_wire_length -summary -detailed_route
+    summary $block $logic $units
+
+    # st_sstfb_1 has no timing view yet, and Icarus refuses SDF interconnect
+    # delays on its ports, so its instances leave the timing network and
+    # the SDF covers the rest of the block.
+    set untimed [instances_of $block st_sstfb_1]
+    foreach instance $untimed {
+        delete_instance [get_cells [$instance getName]]
+    }
+    puts "flow: [llength $untimed] st_sstfb_1 instances left out of the SDF"
+
     # Wire parasitics come from the global routes, with each layer's
     # resistance and capacitance from the kit's technology LEF.
     set_driving_cell -lib_cell $driver [all_inputs]
@@ -326,11 +341,6 @@ proc flow::main {} {
     set passes [time_loop_arcs]
     estimate_parasitics -global_routing
     write_sdf -no_timestamp [file join $out routed.sdf]
-
-    # summary
-    report_design_area
-    report_wire_length -summary -detailed_route
-    summary $block $logic $units
     puts "flow: loop arcs timed in $passes passes"
 }
 

@@ -236,8 +236,12 @@ module fifo_bd_bench;
         #20;
         if (ain !== 1'b0 || rout !== 1'b0 || dout !== 8'h00)
             fault("reset left ain, rout or dout other than low");
+        if (dut.ring_0 !== 9'b0 || dut.ring_1 !== 9'b0)
+            fault("reset left a rail of the single-track lane other than low");
         rst_n = 1'b1;
         #10;
+        if (dut.ring_0 !== 9'b0 || dut.ring_1 !== 9'b0)
+            fault("the single-track lane left its empty state after reset");
         checking = 1;
 
         // paced stream

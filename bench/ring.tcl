@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# ring.tcl      figures of a ring bench from its ngspice log
+# ----------------------------------------------------------------------------
+
+namespace eval ring {
+    variable counts  {1 2 3 4}
+    variable numbers {supply stages transactions inverters periods idle_current fo4_first fo4_last}
+    variable pulses  {s_fall s_rise a_rise a_fall}
+    variable edges   {time_first time_last charge_first charge_last}
+}
+
+# ----------------------------------------------------------------------------
+# Log reader
+# ----------------------------------------------------------------------------
+
+# every "name = value" line and every failed measure of a log; returns a dict
+# name -> list of values, where a failed measure adds the word failed
+proc ring::lines {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*\.?meas\w*\s+\w+\s+(\w+)\s.*\sfailed!\s*$} $line -> name]} {
+            dict lappend found [string tolower $name] failed
+        } elseif {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# the one value of name: a finite number, or failed
+proc ring::value {found name} {
+    if {![dict exists $found $name]} {
+        error "the log holds no line for $name"
+    }
+    set values [dict get $found $name]
+    if {[llength $values] != 1} {
+        error "the log holds $name [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {$value eq "failed"} {
+        return failed
+    }
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$name holds '$value', not a finite number"
+    }
+    return [expr {double($value)}]
+}
+
+# the value of name, where a failed measure is an error and not a stopped ring
+proc ring::number {found name} {
+    set value [value $found $name]
+    if {$value eq "failed"} {
+        error "the measure $name failed"
+    }
+    return $value
+}
+
+# rings of the log, each with its count of tokens, in the log's order
+proc ring::rings {found} {
+    variable counts
+    set rings [dict create]
+    foreach name [dict keys $found] {
+        if {[regexp {^(\w+)_tokens$} $name -> ring]} {
+            set tokens [number $found $name]
+            if {$tokens != round($tokens) || $tokens < 1} {
+                error "ring $ring holds $tokens tokens"
+            }
+            dict set rings $ring [expr {int($tokens)}]
+        }
+    }
+    set held [lsort -integer -unique [dict values $rings]]
+    if {$held ne $counts} {
+        error "the log holds rings of {$held} tokens, not of each count {$counts}"
+    }
+    return $rings
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# cycle in seconds and energy in joules of one ring, or {} when it stopped
+# before its last counted transaction
+proc ring::cycle_energy {found ring stages transactions leakage supply} {
+    variable edges
+    foreach edge $edges {
+        set $edge [value $found ${ring}_$edge]
+        if {[set $edge] eq "failed"} {
+            return {}
+        }
+    }
+    set window [expr {$time_last - $time_first}]
+    if {$window <= 0} {
+        error "ring $ring ends its count at [format %.6g $time_last] s, before its start at [format %.6g $time_first] s"
+    }
+    set charge [expr {$charge_last - $charge_first - $stages * $leakage * $window}]
+    if {$charge <= 0} {
+        error "ring $ring draws no charge over its count"
+    }
+    return [list [expr {$window / $transactions}] [expr {$charge * $supply / ($transactions * $stages)}]]
+}
+
+# the figures of a log, as a list of name value pairs in print order; a figure
+# that rests on a ring which stopped is left out, and verdict is then 0
+proc ring::figures {log} {
+    variable numbers
+    variable pulses
+    set found [lines $log]
+    foreach name $numbers {
+        set $name [number $found $name]
+    }
+    foreach name {supply stages transactions inverters periods} {
+        if {[set $name] <= 0} {
+            error "$name is [set $name], not above zero"
+        }
+    }
+
+    # rings
+    set rings [rings $found]
+    set complete 1
+    set cycles {}
+    set latencies {}
+    set energies {}
+    set each_ring {}
+    foreach {ring tokens} $rings {
+        set result [cycle_energy $found $ring $stages $transactions $idle_current $supply]
+        if {![llength $result]} {
+            set complete 0
+            continue
+        }
+        lassign $result cycle energy
+        lappend cycles $cycle
+        lappend energies $energy
+        if {$tokens == 1} {
+            lappend latencies [expr {$cycle / $stages}]
+        }
+        lappend each_ring ${ring}_cycle_ps [expr {$cycle * 1e12}] ${ring}_energy_fj [expr {$energy * 1e15}]
+    }
+
+    # reference
+    set figures {}
+    set fo4 [expr {($fo4_last - $fo4_first) / $periods / (2 * $inverters)}]
+    if {$fo4 <= 0} {
+        error "the reference ends its periods before it starts them"
+    }
+    if {$complete} {
+        lappend figures cycle_ps [expr {[tcl::mathfunc::min {*}$cycles] * 1e12}]
+        lappend figures energy_fj [expr {[tcl::mathfunc::max {*}$energies] * 1e15}]
+    }
+    if {[llength $latencies] == [llength [lsearch -all [dict values $rings] 1]]} {
+        lappend figures latency_ps [expr {[tcl::mathfunc::max {*}$latencies] * 1e12}]
+    }
+    lappend figures fo4_ps [expr {$fo4 * 1e12}] verdict $complete
+
+    # pulses of the one-token run
+    set times {}
+    foreach name $pulses {
+        lappend times [value $found $name]
+    }
+    if {"failed" ni $times} {
+        lassign $times s_fall s_rise a_rise a_fall
+        foreach {node start stop} [list s $s_fall $s_rise a $a_rise $a_fall] {
+            set width [expr {$stop - $start}]
+            if {$width <= 0} {
+                error "the pulse of $node ends before it starts"
+            }
+            lappend figures ${node}_pulse_ps [expr {$width * 1e12}] ${node}_pulse_fo4 [expr {$width / $fo4}]
+        }
+    }
+    return [concat $figures $each_ring]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc ring::main {arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh bench/ring.tcl RUN_LOG"
+        return 2
+    }
+    set path [lindex $arguments 0]
+    if {[catch {
+        set channel [open $path r]
+        set log [read $channel]
+        close $channel
+        set figures [figures $log]
+    } message]} {
+        puts stderr "ring.tcl: $path: $message"
+        return 1
+    }
+    foreach {name value} $figures {
+        puts [format "%-20s = %.6g" $name $value]
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [ring::main $::argv]
+}
