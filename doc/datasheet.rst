@@ -415,7 +415,7 @@ Yosys is the one reader that refuses it, and only when it is asked to build
 a model of the cell, so the C-elements are black boxes to Yosys and stand on
 signoff/pending as a tool row. Neither Yosys frontend reads the
 user-defined primitives of verilog/st_cells.v either, so a design is
-synthesised with the C-elements instanced by hand.
+synthesised with the C-elements instantiated explicitly in its Verilog.
 
 4.3 Figures
 -----------
@@ -517,16 +517,16 @@ pulse width on S     3 transitions       4.08         4.28
 pulse width on A     3 transitions       3.95         4.21
 ==================== =================== ============ ============
 
-Two figures were compared with a count by hand. Channel 0 of the
+Two figures were compared with a second reckoning. Channel 0 of the
 three-token ring (extracted, tt) was printed as text by bench/waveform.tcl,
-and the 19 transactions between 2.34 ns and 13.92 ns give 643 ps per
-transaction, equal to cycle_ps. The period of one rail alone would read
-about 1930 ps. The energy was compared with the capacitance that swings
-once per stage and transaction in the extracted netlist (channel wire and
-pins 8.56 fF, S0 12.57 fF, A 10.51 fF, B 7.36 fF, K0 2.58 fF, M0 2.34 fF,
-wiring, gates and junctions), 43.9 fF in all, which at 1.2 V gives 63 fJ
-against 73.8 fJ from the bench. The rest is partial swings and
-short-circuit current.
+and the 19 transactions counted on it by reading the printed rows, between
+2.34 ns and 13.92 ns, give 643 ps per transaction, equal to cycle_ps. The
+period of one rail alone would read about 1930 ps. The energy was compared
+with the capacitance that swings once per stage and transaction in the
+extracted netlist (channel wire and pins 8.56 fF, S0 12.57 fF, A 10.51 fF, B
+7.36 fF, K0 2.58 fF, M0 2.34 fF, wiring, gates and junctions), 43.9 fF in
+all, which at 1.2 V gives 63 fJ against 73.8 fJ from the bench. The rest is
+partial swings and short-circuit current.
 
 5 Routed block
 ==============
@@ -629,7 +629,7 @@ latches' set-up and hold are not judged by this test.
 
 The run of 2026-12-22 (``make gatelevel``) passed 64 bytes in order, and
 the cycle at full rate was 2.190 ns, 457 million bytes a second. The input
-stage limits the cycle. Summed by hand from the same delays, its loop (rin
+stage limits the cycle. Summed from the same delays, its loop (rin
 rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1 and the
 buffer to ain, then rin falling through st_ac2_1, the AND gate, st_c2_1 and
 the buffer) comes to 2.161 ns with the wires, within 2% of the simulation.
