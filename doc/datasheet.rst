@@ -528,6 +528,100 @@ extracted netlist (channel wire and pins 8.56 fF, S0 12.57 fF, A 10.51 fF, B
 all, which at 1.2 V gives 63 fJ against 73.8 fJ from the bench. The rest is
 partial swings and short-circuit current.
 
+4.5 Protocol rows of st_sstfb_1
+-------------------------------
+
+The single-track protocol is judged on st_sstfb_1 by a three-stage bench,
+bench/protocol_sstfb.sp, in which the stage under test sits between two
+further stages in a ring of three. The channel from the last stage back to
+the first is crossed (R0 to L1, R1 to L0), so the one token changes value
+every lap and the stage under test passes 0 and 1 in turn. A second ring of
+three starts full and is reset. bench/protocol.tcl reads the log and the
+waveforms and prints the figures. Every row runs at tt and ss and at two
+loads on both of the stage's channels, listed below. The ss corner's
+leakage is part of every run, as the models give it.
+
+======== ========================== ================= =======================
+load     wire                       series resistance coupling to aggressor
+======== ========================== ================= =======================
+least    none, the neighbour's pin  none              none
+greatest 20 fF                      100 ohm           5 fF of the 20 fF, full
+                                                      swing, 100 ps edge
+======== ========================== ================= =======================
+
+The rows are defined below, each beside the title of the reference's
+constraint that it follows ("Theory, Implementations and Applications of
+Single-Track Designs", chapter 3, known from its titles). A disturbed held
+rail must stay on its side of the receiving gate's switching threshold by
+at least 20% of VDD and be back within 5% of its rail before the next
+capture.
+
+==================== ============================================= ===========================================
+row                  passes when                                   follows the title
+==================== ============================================= ===========================================
+swing                every rail reaches within 5% of VDD and of    rail-2-rail swing constraint
+                     VSS in every transaction, and a disturbed
+                     held rail keeps the noise margin
+hold                 a rail stays asserted, with the noise margin, hold time of the channel
+                     from its driver's release until the receiver
+                     has captured it
+pulse width active   the driver's pulse lasts until the far end of process hold time and pulse width active
+                     the loaded rail has crossed 90% of its swing,
+                     and the far holder keeps the noise margin
+                     when the aggressor fires at the pulse's end
+pulse width inactive the driver stays off long enough for the      setup time and pulse width inactive
+                     other side's driver to finish, with the noise
+                     margin kept
+never floats         each rail's conductance to its supply stays   static single-track protocol
+                     above a stated least value at every time step
+no fight             the sender's pull-up is off (gate within one  single-track handshake constraint
+                     threshold voltage of VDD) before the
+                     receiver's pull-down turns on (gate above one
+                     threshold voltage), and the reverse, with a
+                     margin of at least zero
+reset                every rail starts full and S and A active, RN reset of the static single-track protocol
+                     is low for 2 ns, and after release every rail
+                     is within 5% of empty, S and A are idle, and
+                     no transaction follows for 20 ns
+==================== ============================================= ===========================================
+
+Three rows are built so far: reset, no fight and swing. Hold, pulse width
+active, pulse width inactive and never floats are not built yet and stand
+on signoff/pending. The figures of the runs of 2026-12-22 (``signoff sim
+signoff/stlib.toml protocol_sstfb --at load=0,1`` at tt and ss, on the
+extracted netlist) are given below. Margins are fractions of VDD or
+picoseconds, and each row's limit is a least margin of zero.
+
+================= ============ ============ ============ ============
+figure            tt, least    tt, greatest ss, least    ss, greatest
+================= ============ ============ ============ ============
+reset margin      -0.0342      -0.0341      -0.0339      -0.0338
+no-fight margin   -29.6 ps     -80.5 ps     -48.9 ps     -174.9 ps
+swing margin      0.0723       0.0036       0.0743       -0.0114
+Vtn, pull-down    0.386 V      0.386 V      0.375 V      0.375 V
+abs(Vtp), pull-up 0.383 V      0.383 V      0.377 V      0.377 V
+================= ============ ============ ============ ============
+
+The unpatched cell fails three of these, each listed on signoff/pending
+with its figure. After reset, S1 of the stage under test dips to 91.6% of
+VDD about 135 ps after RN rises and recovers through its keeper over about
+0.5 ns, at either load. Its cause is not yet shown. In every hand-over the
+sender's pull-up is still on when the receiver's pull-down turns on, by up
+to 175 ps at ss with the greatest load, so the stage fails the no-fight
+row. At ss with the greatest load, one high phase of L0 peaks at 0.939 of
+VDD. The circuit is to be fixed at these causes, and the limits stay.
+
+The threshold voltages were compared with the DC sweep that gives them (at
+100 nA times W/L): the NMOS current crosses its target between 0.385 and
+0.386 V and the PMOS's between gate voltages of 0.816 and 0.817 V, as
+printed. One no-fight interval was read from the printed waveform (tt,
+least load, the transaction at 2.0 ns) and gave +3.7 ps, as the reader did.
+The bump of a held low rail when the aggressor fires does not yet agree
+with the capacitive divider. It reads 0.163 V at tt and 0.165 V at ss,
+against 0.30 V for 5 fF over the 20 fF of wire and about 0.21 V with an
+estimated 8 fF of pins, and the difference is not yet explained. No pulse
+width is compared, because that row is not built.
+
 5 Routed block
 ==============
 
@@ -641,9 +735,9 @@ data.
 
 The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``, signoff
 1.6c) judged the five cells, the ring bench and the routed block. Its
-checks and their outcomes are given below. The one failing check, the
-Liberty of st_sstfb_1, stands on signoff/pending, so the verdict in CI is
-SIGNOFF OPEN.
+checks and their outcomes are given below. The failing items (the Liberty
+of st_sstfb_1 and three protocol rows) stand on signoff/pending, so the
+verdict in CI is SIGNOFF OPEN.
 
 ========= ======== ============================================================
 check     items    outcome
@@ -657,7 +751,7 @@ original  3 of 3   pass, the cells with devices
 logic     10 of 10 pass, both C-elements at tt and ss, st_sstfb_1 by its ring
 liberty   30 of 32 open, st_sstfb_1 has no Liberty yet at tt and ss
 arcs      62 of 62 pass, both C-elements at tt and ss
-spec      5 of 5   pass, the ring bench rows of st_sstfb_1 at tt and ss
+spec      5 of 8   ring rows pass; protocol rows reset, no fight and swing open
 rebuilt   8 of 8   pass, committed LEF, Liberty and Verilog equal the build
 routed    7 of 7   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass

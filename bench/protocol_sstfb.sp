@@ -1,0 +1,140 @@
+* protocol_sstfb: three stages of st_sstfb_1 on loaded channels, with reset
+* ----------------------------------------------------------------------------
+* protocol_sstfb.sp      protocol bench of st_sstfb_1
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supply, reset and aggressor
+* ----------------------------------------------------------------------------
+Vdd    vdd    0  {vdd}
+Vrn    rn     0  {vdd}
+Vrst   rst_rn 0  pwl(0 0 2n 0 2.05n {vdd})
+
+* The aggressor's 125 ps ramps are 100 ps from 10% to 90%. Its period is
+* unrelated to the ring's, so its edges fall at many phases of a transaction.
+Vagg   agg    0  pulse(0 {vdd} 0.5n 125p 125p 0.825n 1.9n)
+
+* ----------------------------------------------------------------------------
+* Stages
+* ----------------------------------------------------------------------------
+* The stage under test (dut) sits between its two neighbours in a ring of
+* three. The channel from right back to left is crossed (R0 to L1, R1 to L0),
+* so the one token changes value on every lap and the stage under test sees
+* values 0 and 1 in turn. Its L channel runs from ls to lr, its R channel from
+* rs to rr.
+Xleft        x1          x0          ls0         ls1         rn      vdd  0  st_sstfb_1
+Xdut         lr0         lr1         rs0         rs1         rn      vdd  0  st_sstfb_1
+Xright       rr0         rr1         x0          x1          rn      vdd  0  st_sstfb_1
+.ic v(x0)={vdd} v(x1)=0 v(ls0)=0 v(ls1)=0 v(lr0)=0 v(lr1)=0
++   v(rs0)=0 v(rs1)=0 v(rr0)=0 v(rr1)=0
+
+* Reset copy: every rail full and every state node active when RN is
+* released at 2 ns.
+Xreset_left  xr1         xr0         rls0        rls1        rst_rn  vdd  0  st_sstfb_1
+Xreset_dut   rlr0        rlr1        rrs0        rrs1        rst_rn  vdd  0  st_sstfb_1
+Xreset_right rrr0        rrr1        xr0         xr1         rst_rn  vdd  0  st_sstfb_1
+.ic v(xr0)={vdd} v(xr1)={vdd} v(rls0)={vdd} v(rls1)={vdd} v(rlr0)={vdd} v(rlr1)={vdd}
++   v(rrs0)={vdd} v(rrs1)={vdd} v(rrr0)={vdd} v(rrr1)={vdd}
++   v(xreset_left.s0)=0 v(xreset_left.s1)=0 v(xreset_left.a)={vdd}
++   v(xreset_dut.s0)=0 v(xreset_dut.s1)=0 v(xreset_dut.a)={vdd}
++   v(xreset_right.s0)=0 v(xreset_right.s1)=0 v(xreset_right.a)={vdd}
+
+* ----------------------------------------------------------------------------
+* Channel loads
+* ----------------------------------------------------------------------------
+* load = 0 abuts the pins. load = 1 puts 20 fF of wire with 100 ohm in series
+* on every rail of both channels of the stage under test, as a pi section
+* with 7.5 fF to ground and 2.5 fF to the aggressor at each end.
+Rls0   ls0   lr0   {max(100*load, 0.01)}
+Rls1   ls1   lr1   {max(100*load, 0.01)}
+Rrs0   rs0   rr0   {max(100*load, 0.01)}
+Rrs1   rs1   rr1   {max(100*load, 0.01)}
+Rrls0  rls0  rlr0  {max(100*load, 0.01)}
+Rrls1  rls1  rlr1  {max(100*load, 0.01)}
+Rrrs0  rrs0  rrr0  {max(100*load, 0.01)}
+Rrrs1  rrs1  rrr1  {max(100*load, 0.01)}
+
+Cls0   ls0   0     {7.5f*load}
+Clr0   lr0   0     {7.5f*load}
+Cls1   ls1   0     {7.5f*load}
+Clr1   lr1   0     {7.5f*load}
+Crs0   rs0   0     {7.5f*load}
+Crr0   rr0   0     {7.5f*load}
+Crs1   rs1   0     {7.5f*load}
+Crr1   rr1   0     {7.5f*load}
+Crls0  rls0  0     {7.5f*load}
+Crlr0  rlr0  0     {7.5f*load}
+Crls1  rls1  0     {7.5f*load}
+Crlr1  rlr1  0     {7.5f*load}
+Crrs0  rrs0  0     {7.5f*load}
+Crrr0  rrr0  0     {7.5f*load}
+Crrs1  rrs1  0     {7.5f*load}
+Crrr1  rrr1  0     {7.5f*load}
+
+Cals0  ls0   agg   {2.5f*load}
+Calr0  lr0   agg   {2.5f*load}
+Cals1  ls1   agg   {2.5f*load}
+Calr1  lr1   agg   {2.5f*load}
+Cars0  rs0   agg   {2.5f*load}
+Carr0  rr0   agg   {2.5f*load}
+Cars1  rs1   agg   {2.5f*load}
+Carr1  rr1   agg   {2.5f*load}
+Carls0 rls0  agg   {2.5f*load}
+Carlr0 rlr0  agg   {2.5f*load}
+Carls1 rls1  agg   {2.5f*load}
+Carlr1 rlr1  agg   {2.5f*load}
+Carrs0 rrs0  agg   {2.5f*load}
+Carrr0 rrr0  agg   {2.5f*load}
+Carrs1 rrs1  agg   {2.5f*load}
+Carrr1 rrr1  agg   {2.5f*load}
+
+* ----------------------------------------------------------------------------
+* Thresholds
+* ----------------------------------------------------------------------------
+* One device of each driver's size, each swept by its gate at |Vds| = VDD,
+* where drain-induced lowering gives the smaller threshold. A probe stage
+* with L0 and R0 on the same swept source gives the switching points of
+* INV_LO (m0) and INV_HI (k0), since each output drives only a holder gate.
+Vsweep sweep 0   0
+Vdn    dn    0   {vdd}
+Vdp    dp    0   0
+XVtn   dn    sweep  0    0    sg13_lv_nmos w=0.64u l=0.13u ng=1
+XVtp   dp    sweep  vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1
+Xprobe sweep 0      sweep  0  vdd  vdd  0  st_sstfb_1
+
+* ----------------------------------------------------------------------------
+* Run and measures
+* ----------------------------------------------------------------------------
+.csparam load_value = {load}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The 10 ps step is ngspice's largest and sets the accuracy, as in the ring
+* bench. The run covers RN low for 2 ns and the 20 ns after its release.
+tran 10p 22.2n
+
+let supply = v(vdd)[0]
+echo supply = $&supply
+echo load = $&load_value
+echo transactions = 6
+echo reset_release = 2.05e-9
+echo reset_window = 20e-9
+
+wrdata waves v(agg) v(ls0) v(ls1) v(lr0) v(lr1) v(rs0) v(rs1) v(rr0) v(rr1) v(xleft.s0) v(xleft.s1) v(xdut.a) v(xdut.s0) v(xdut.s1) v(xright.a) v(rls0) v(rls1) v(rlr0) v(rlr1) v(rrs0) v(rrs1) v(rrr0) v(rrr1) v(xreset_dut.s0) v(xreset_dut.s1) v(xreset_dut.a)
+
+* Threshold current 100 nA times W/L.
+dc vsweep 0 $&supply 1m
+let idn = -i(vdn)
+let idp = i(vdp)
+meas dc vtn when idn=0.492u
+meas dc vtp_gate when idp=0.769u fall=1
+meas dc inv_lo_switch when v(xprobe.m0)=v(sweep)
+meas dc inv_hi_switch when v(xprobe.k0)=v(sweep)
+let vtp = v(vdd)[0] - vtp_gate
+echo vtp = $&vtp
+wrdata thresholds idn idp v(xprobe.m0) v(xprobe.k0)
+.endc
+
+.end
