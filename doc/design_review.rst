@@ -57,9 +57,12 @@ R9   cycle_ps as the period of one rail reads two   medium   cycle_ps is the mea
 
 A second reading of the plan and the specification brought the six cases
 below. Each was worked through the plan as it stood, and each held. None of
-the parts that they concern (the single-track slices, the PCCD, the GasP
-lane, the protocol bench and the sizing loop) is built yet, so no case could
-be simulated. Each part's row on signoff/pending names the cases that it
+the parts that they concern was built when the cases were entered. Since
+then st_sstfb_1 and the first rows of its protocol bench have been built,
+and the reset row (S1) and the no-fight row (S6) now run on it at tt, ss
+and both loads. Both fail on the unpatched cell and stand on
+signoff/pending with their figures (doc/datasheet.rst section 4.5). Each
+part not yet built has a row on signoff/pending that names the cases it
 must meet.
 
 ==== ============================================== ======== ============================================== ==============================================
