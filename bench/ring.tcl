@@ -13,47 +13,9 @@ namespace eval ring {
 # Log reader
 # ----------------------------------------------------------------------------
 
-# every "name = value" line and every failed measure of a log; returns a dict
-# name -> list of values, where a failed measure adds the word failed
-proc ring::lines {log} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*\.?meas\w*\s+\w+\s+(\w+)\s.*\sfailed!\s*$} $line -> name]} {
-            dict lappend found [string tolower $name] failed
-        } elseif {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict lappend found [string tolower $name] $value
-        }
-    }
-    return $found
-}
-
-# the one value of name: a finite number, or failed
-proc ring::value {found name} {
-    if {![dict exists $found $name]} {
-        error "the log holds no line for $name"
-    }
-    set values [dict get $found $name]
-    if {[llength $values] != 1} {
-        error "the log holds $name [llength $values] times"
-    }
-    set value [lindex $values 0]
-    if {$value eq "failed"} {
-        return failed
-    }
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "$name holds '$value', not a finite number"
-    }
-    return [expr {double($value)}]
-}
-
-# the value of name, where a failed measure is an error and not a stopped ring
-proc ring::number {found name} {
-    set value [value $found $name]
-    if {$value eq "failed"} {
-        error "the measure $name failed"
-    }
-    return $value
-}
+# log reader shared by the bench scripts
+source [file join [file dirname [file normalize [info script]]] log.tcl]
+namespace eval ring { namespace import ::benchlog::lines ::benchlog::value ::benchlog::number }
 
 # rings of the log, each with its count of tokens, in the log's order
 proc ring::rings {found} {
