@@ -40,16 +40,17 @@ namespace eval protocol { namespace import ::benchlog::lines ::benchlog::number 
 # Waveform reader
 # ----------------------------------------------------------------------------
 
-# the columns of an ngspice wrdata file written with one time scale and
-# vector names; returns a dict name -> list of samples, time included
-proc protocol::waves {text} {
+# the columns of an ngspice wrdata file written with one scale (time, or
+# v-sweep for a DC sweep) and vector names; returns a dict name -> list of
+# samples, the scale included
+proc protocol::waves {text {scale time}} {
     set rows [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     if {![llength $rows]} {
         error "the waveform file is empty"
     }
     set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "the waveform file does not start with a time column"
+    if {[lindex $names 0] ne $scale} {
+        error "the waveform file does not start with a $scale column"
     }
     set columns [llength $names]
     set samples [lmap name $names {list}]
@@ -68,7 +69,7 @@ proc protocol::waves {text} {
         }
         set time [lindex $values 0]
         if {$time <= $previous} {
-            error "time goes back at line $number of the waveform file"
+            error "$scale goes back at line $number of the waveform file"
         }
         set previous $time
         set index 0

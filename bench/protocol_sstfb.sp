@@ -137,4 +137,57 @@ echo vtp = $&vtp
 wrdata thresholds idn idp v(xprobe.m0) v(xprobe.k0)
 .endc
 
+* ----------------------------------------------------------------------------
+* Rail conductance
+* ----------------------------------------------------------------------------
+* Unit-width devices of both types at both lengths, gates on one swept node
+* and sources at their supply. The lin devices sit at |Vds| = table_vds for
+* the channel conductance, the off devices at |Vds| = VDD for the leakage.
+* floats.tcl takes the widths from the cell's size table and stops when
+* table_long differs from its l_hold.
+.param table_vds = 50m
+.param table_long = 0.40
+.csparam table_vds_value = {table_vds}
+.csparam table_long_value = {table_long}
+
+Vtable       table        0  0
+Vlin_n_short lin_n_short  0  {table_vds}
+Vlin_n_long  lin_n_long   0  {table_vds}
+Vlin_p_short lin_p_short  0  {vdd - table_vds}
+Vlin_p_long  lin_p_long   0  {vdd - table_vds}
+Voff_n_short off_n_short  0  {vdd}
+Voff_n_long  off_n_long   0  {vdd}
+Voff_p_short off_p_short  0  0
+Voff_p_long  off_p_long   0  0
+
+Xlin_n_short lin_n_short  table  0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+Xlin_n_long  lin_n_long   table  0    0    sg13_lv_nmos w=1u l={table_long * 1e-6} ng=1
+Xlin_p_short lin_p_short  table  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+Xlin_p_long  lin_p_long   table  vdd  vdd  sg13_lv_pmos w=1u l={table_long * 1e-6} ng=1
+Xoff_n_short off_n_short  table  0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+Xoff_n_long  off_n_long   table  0    0    sg13_lv_nmos w=1u l={table_long * 1e-6} ng=1
+Xoff_p_short off_p_short  table  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+Xoff_p_long  off_p_long   table  vdd  vdd  sg13_lv_pmos w=1u l={table_long * 1e-6} ng=1
+
+* This block runs after the one above, whose last plot is its DC sweep, so
+* it returns to the transient first.
+.control
+setplot tran1
+echo table_vds = $&table_vds_value
+echo table_long = $&table_long_value
+wrdata gates v(xleft.s0) v(xleft.s1) v(xleft.k0) v(xleft.k1) v(xleft.m0) v(xleft.m1) v(xleft.a) v(xleft.rst) v(xdut.s0) v(xdut.s1) v(xdut.k0) v(xdut.k1) v(xdut.m0) v(xdut.m1) v(xdut.a) v(xdut.rst) v(xright.s0) v(xright.s1) v(xright.k0) v(xright.k1) v(xright.m0) v(xright.m1) v(xright.a) v(xright.rst)
+
+* Conductance in S and leakage in A, each per um of width.
+dc vtable 0 $&supply 5m
+let n_short     = -i(vlin_n_short) / table_vds_value
+let n_long      = -i(vlin_n_long) / table_vds_value
+let p_short     = i(vlin_p_short) / table_vds_value
+let p_long      = i(vlin_p_long) / table_vds_value
+let n_short_off = -i(voff_n_short)
+let n_long_off  = -i(voff_n_long)
+let p_short_off = i(voff_p_short)
+let p_long_off  = i(voff_p_long)
+wrdata tables n_short n_long p_short p_long n_short_off n_long_off p_short_off p_long_off
+.endc
+
 .end
