@@ -141,11 +141,12 @@ wrdata thresholds idn idp v(xprobe.m0) v(xprobe.k0)
 * Rail conductance
 * ----------------------------------------------------------------------------
 * Unit-width devices of both types at both lengths, gates on one swept node
-* and sources at their supply. The lin devices sit at |Vds| = table_vds for
+* and sources at their supply. At 10 mV the table stays within a few percent
+* of the small-signal conductance, which 50 mV understates in weak inversion. The lin devices sit at |Vds| = table_vds for
 * the channel conductance, the off devices at |Vds| = VDD for the leakage.
 * floats.tcl takes the widths from the cell's size table and stops when
 * table_long differs from its l_hold.
-.param table_vds = 50m
+.param table_vds = 10m
 .param table_long = 0.40
 .csparam table_vds_value = {table_vds}
 .csparam table_long_value = {table_long}
