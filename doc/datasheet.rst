@@ -290,10 +290,12 @@ The layout is drawn by cells/st_sstfb_1/st_sstfb_1.tcl on the same slice
 library as the C-elements, in seven blocks from left to right: the receiver
 of L0, the receiver of L1, the NAND with the B gates, the reset, the sender
 of R0, the NOR, and the sender of R1. Nets between blocks (E, S0, S1, A, B
-and RST) run on Metal2 at the heights of Metal1 tracks 2 to 6, and nets
-inside a block on four Metal1 rows in the gap between the bands. The
-generator's header holds the stick diagram. The pins are placed as below,
-all on Metal1 track 7, so that abutted stages line up channel by channel.
+and RST) run on Metal2 at the heights of Metal1 tracks 2 to 5, except S1
+from receiver 1 to XP21, which runs at the height of track 7 between the L1
+and RN pins. Nets inside a block run on four Metal1 rows in the gap between
+the bands. The generator's header holds the stick diagram. The pins are
+placed as below, all on Metal1 track 7, so that abutted stages line up
+channel by channel.
 
 ===== ============== ==============
 pin   Metal2 track   Metal1 track
@@ -322,6 +324,9 @@ The rules below shaped the layout, in addition to those of section 2.3.
 - A pin's 0.72 um Metal2 stub blocks the Metal2 tracks on either side of
   it (M2.b), which is why the pins share track 7 and passing Metal2 uses the
   heights of tracks 2 to 5.
+- S1 is kept off track 6, beside RST on track 5. RST falls as RN is
+  released while S1 is held by its keeper alone, and the charge coupled
+  from track 5 pulled S1 below 95% of VDD.
 - A 1.0 um PMOS would reach below y = 2.32, too near a poly contact on the
   upper gap row, so the drivers are folded into two fingers.
 - The pin check needs every Metal2 shape of a pin net on a track, so pin

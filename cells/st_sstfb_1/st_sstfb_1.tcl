@@ -21,9 +21,11 @@
 #   k3  S0 from receiver 0 to sender 0
 #   k4  A from the receivers to the NAND, then B from the B gates to the NOR
 #   k5  RST from the receivers to both senders
-#   k6  S1 from receiver 1 to XP21, whose strap takes it down to k2
+#   k7  S1 from receiver 1 to XP21 between the L1 and RN pins, whose strap
+#       takes it down to k2
 # The pins sit on Metal1 track 7, so that their stubs leave k2 to k5 free
-# for the Metal2 that passes.
+# for the Metal2 that passes. S1 keeps off k6, beside RST, because RST
+# falls as RN is released while S1 is held by its keeper alone.
 #
 # Metal1 rows inside a block:
 #   t0  L from the inverter gate over the channel strap to XN1 (XN2),
@@ -256,7 +258,7 @@ foreach c {0 1} {
     set rst_tap($c) [sstfb::tap $at(rg$c) $l $t2]
     sstfb::tap $at(kq$c) $at(s$c) $t1
     sstfb::rise $at(e$c) $k2
-    slice::via1 $at(s$c) [expr {$c == 0 ? $t0 : $t3}]
+    slice::via1 $at(s$c) [expr {$c == 0 ? $t0 : $k7}]
 
     # pin on the next track right, over the empty P row
     set x_pin [expr {ceil($l / $pitch - 1e-9) * $pitch}]
@@ -275,14 +277,13 @@ slice::vwire $at(n1) [lindex [sstfb::strap $n A $at(n1)] 3] $t1
 sstfb::drop $p A $at(n3) $t1
 slice::via1 $at(n2) $t1
 
-# NAND gates; S1 runs on t3 to the XP2 strap, because a via of its own
-# would come within V1.b of the strap's
+# NAND gates; S1 runs on t3 to the XP2 strap and its via
 sstfb::tap $at(n2) $at(n1) $t0
 set x_s1 [expr {$at(n4) + 0.09}]
 sstfb::pcont $at(n4) $x_s1 $t3
 slice::hwire $x_s1 $at(b1) $t3
 sstfb::drop $p S1 $at(b1) $t3
-slice::via1 $at(b1) $t3
+slice::via1 $at(b1) $k7
 
 # B gates; the XP2 contact moves left as the XN3 contact moves off the S0
 # strap, to keep the poly pads Gat.b apart
@@ -302,9 +303,9 @@ slice::via1 $at(b5) $t0
 # Reset
 # ----------------------------------------------------------------------------
 
-# S1 from t3 down to k2, left of the RN pin
+# S1 from k7 down to k2, left of the RN pin
 sstfb::drop $p S1 $at(z1) $k2
-slice::via1 $at(z1) $t3
+slice::via1 $at(z1) $k7
 slice::via1 $at(z1) $k2
 
 sstfb::link $n $p RST $at(z5)
@@ -385,10 +386,10 @@ slice::hbus $at(s0) $s_tap(0) $t0
 slice::hbus $a_tap(0) $at(n2) $t1
 slice::hbus $at(b3) $at(o5) $t1
 slice::hbus $rst_tap(0) $rst_tap(3) $t2
-slice::hbus $at(s1) $at(z1) $t3
+slice::hbus $at(s1) $at(z1) $k7
 
 slice::node S0 m2 $at(s0) $t0
-slice::node S1 m2 $at(b1) $t3
+slice::node S1 m2 $at(b1) $k7
 slice::node A  m2 $at(n2) $t1
 slice::node B  m2 $at(b3) $t1
 
