@@ -19,7 +19,8 @@
 # Metal2 between blocks, at the height of a Metal1 track:
 #   k2  E from both receivers to XN3, then S1 from XP21 to sender 1
 #   k3  S0 from receiver 0 to sender 0
-#   k4  A from the receivers to the NAND, then B from the B gates to the NOR
+#   k4  A from the receivers to the XP4 tap, then B from the B gates to
+#       the NOR
 #   k5  RST from the receivers to both senders
 #   k7  S1 from receiver 1 to XP21 between the L1 and RN pins, whose strap
 #       takes it down to k2
@@ -29,9 +30,11 @@
 #
 # Metal1 rows inside a block:
 #   t0  L from the inverter gate over the channel strap to XN1 (XN2),
-#       R from the channel strap to its NOR gate
-#   t1  K to the holder gate, A on the NAND drains, B on the B gates
-#   t2  R from the channel strap to the INV_HI gate
+#       R from the channel strap to its NOR gate, S0 from k3 to the NAND
+#   t1  K to the holder gate, A from the XP4 tap to the XN4 drain, S0 on
+#       its NAND gate, B on the B gates
+#   t2  R from the channel strap to the INV_HI gate, A from the XN4 drain
+#       to the XP5 and XP6 drain, S1 on its NAND gate
 #   t3  M to the holder gate, S1 from the NAND gate to XP2
 # Poly straps join the RN gates across the reset block and the S gates of
 # each sender across its channel strap.
@@ -256,7 +259,7 @@ foreach c {0 1} {
     # taps
     set a_tap($c) [sstfb::tap $at(ag$c) $l $t1]
     set rst_tap($c) [sstfb::tap $at(rg$c) $l $t2]
-    sstfb::tap $at(kq$c) $at(s$c) $t1
+    set keep_tap($c) [sstfb::tap $at(kq$c) $at(s$c) $t1]
     sstfb::rise $at(e$c) $k2
     slice::via1 $at(s$c) [expr {$c == 0 ? $t0 : $k7}]
 
@@ -271,16 +274,26 @@ foreach c {0 1} {
 # NAND and B gates
 # ----------------------------------------------------------------------------
 
-# A from the NAND drains
-slice::hwire $at(n1) $at(n3) $t1
-slice::vwire $at(n1) [lindex [sstfb::strap $n A $at(n1)] 3] $t1
-sstfb::drop $p A $at(n3) $t1
-slice::via1 $at(n2) $t1
+# A from the XP4 tap to the XN4 drain, then over the S0 gate on t2
+slice::hwire $keep_tap(1) $at(n1) $t1
+slice::vwire $at(n1) [lindex [sstfb::strap $n A $at(n1)] 3] $t2
+slice::hwire $at(n1) $at(n3) $t2
+sstfb::drop $p A $at(n3) $t2
 
-# NAND gates; S1 runs on t3 to the XP2 strap and its via
-sstfb::tap $at(n2) $at(n1) $t0
+# NAND gate contacts on the inner rows, which clear NAND devices up to
+# 0.96 wide (Cnt.e). The S0 contact keeps M1.b from the A strap and Gat.b
+# from the S1 gate, and its via on t0 sits further right to clear the A
+# strap.
+set x_s0 [expr {$at(n2) + 0.10}]
+set x_s0_via [expr {$at(n1) + 0.405}]
+sstfb::pcont $at(n2) $x_s0 $t1
+slice::vwire $x_s0 $t0 $t1
+slice::via1 $x_s0_via $t0
+
+# S1 up to t3 and on to the XP2 strap and its via
 set x_s1 [expr {$at(n4) + 0.09}]
-sstfb::pcont $at(n4) $x_s1 $t3
+sstfb::pcont $at(n4) $x_s1 $t2
+slice::vwire $x_s1 $t2 $t3
 slice::hwire $x_s1 $at(b1) $t3
 sstfb::drop $p S1 $at(b1) $t3
 slice::via1 $at(b1) $k7
@@ -383,14 +396,14 @@ slice::via1 $at(o5) $t1
 slice::hbus $at(e0) $at(b5) $k2
 slice::hbus $at(z1) $s_tap(1) $k2
 slice::hbus $at(s0) $s_tap(0) $t0
-slice::hbus $a_tap(0) $at(n2) $t1
+slice::hbus $a_tap(0) $keep_tap(1) $t1
 slice::hbus $at(b3) $at(o5) $t1
 slice::hbus $rst_tap(0) $rst_tap(3) $t2
 slice::hbus $at(s1) $at(z1) $k7
 
 slice::node S0 m2 $at(s0) $t0
 slice::node S1 m2 $at(b1) $k7
-slice::node A  m2 $at(n2) $t1
+slice::node A  m2 $keep_tap(1) $t1
 slice::node B  m2 $at(b3) $t1
 
 slice::rails_ports
