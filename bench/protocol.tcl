@@ -288,6 +288,294 @@ proc protocol::swing {times rail up down supply vtn vtp low_switch high_switch l
 }
 
 # ----------------------------------------------------------------------------
+# Hold and pulse widths
+# ----------------------------------------------------------------------------
+
+namespace eval protocol {
+    # sender's and receiver's ends of rails 0 and 1 of each channel
+    variable ends {
+        l {v(ls0) v(lr0) v(ls1) v(lr1)}
+        r {v(rs0) v(rr0) v(rs1) v(rr1)}
+    }
+
+    # the copy with aligned aggressors: driver gates as in channels, then the
+    # sender's end, receiver's end and aggressor of rails 0 and 1
+    variable aligned_channels {
+        l {v(xpulse_left.s0) v(xpulse_left.s1) v(xpulse_dut.a)}
+        r {v(xpulse_dut.s0) v(xpulse_dut.s1) v(xpulse_right.a)}
+    }
+    variable aligned_rails {
+        l {v(pls0) v(plr0) v(agg_l0) v(pls1) v(plr1) v(agg_l1)}
+        r {v(prs0) v(prr0) v(agg_r0) v(prs1) v(prr1) v(agg_r1)}
+    }
+
+    # a swing has finished, and an edge starts or ends, this fraction of the
+    # supply from its rail; an aligned edge starts this close to its pulse end
+    variable finish    0.10
+    variable alignment 10e-12
+}
+
+# value of a vector at a time inside the run, interpolated between samples
+proc protocol::level {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "[format %.6g $time] s lies outside the run"
+    }
+    set index [lsearch -bisect -real $times $time]
+    set before [lindex $times $index]
+    if {$before == $time} {
+        return [lindex $values $index]
+    }
+    set after [lindex $times $index+1]
+    set early [lindex $values $index]
+    set late  [lindex $values $index+1]
+    return [expr {$early + ($late - $early) * ($time - $before) / ($after - $before)}]
+}
+
+# least and greatest of a vector over a window, with its ends interpolated;
+# a window that ends before it starts is its end alone
+proc protocol::span {times values start stop} {
+    if {$stop < $start} {
+        set start $stop
+    }
+    set least Inf
+    set most -Inf
+    foreach time [list $start $stop] {
+        set value [level $times $values $time]
+        set least [expr {min($least, $value)}]
+        set most [expr {max($most, $value)}]
+    }
+    lassign [extremes $times $values $start $stop] inner_least inner_most
+    return [list [expr {min($least, $inner_least)}] [expr {max($most, $inner_most)}]]
+}
+
+# first time from start to stop when a vector crosses a level upward (above)
+# or downward (below), interpolated, or {} when it does not
+proc protocol::crossing {times values start stop level side} {
+    foreach interval [intervals $times $values $level $side] {
+        set time [lindex $interval 0]
+        if {$time eq "" || $time < $start} continue
+        if {$time > $stop} break
+        return $time
+    }
+    return {}
+}
+
+# counted transactions of one channel, paired as in fight: each a dict of the
+# value, the pull-up's on and off, the pull-down's on and off, and the next
+# pull-up of the same rail ({} when the run holds none)
+proc protocol::transactions {times up0 up1 down supply vtn vtp count} {
+    set ups {}
+    foreach value {0 1} gate [list $up0 $up1] {
+        foreach interval [intervals $times $gate [expr {$supply - $vtp}] below] {
+            lappend ups [list {*}$interval $value]
+        }
+    }
+    set ups [lsort -real -index 0 [lmap up $ups {
+        if {[lindex $up 0] eq ""} { lset up 0 -Inf }
+        set up
+    }]]
+    set downs [lsearch -all -inline -not -index 0 -exact [intervals $times $down $vtn above] {}]
+
+    set result {}
+    foreach interval $downs {
+        if {[llength $result] == $count} break
+        lassign $interval down_on down_off
+        if {$down_off eq ""} {
+            error "the pull-down that starts at [format %.6g $down_on] s never turns off"
+        }
+        set before {}
+        foreach up $ups {
+            if {[lindex $up 0] < $down_on} {
+                set before $up
+            }
+        }
+        if {$before eq ""} {
+            error "the pull-down that starts at [format %.6g $down_on] s has no pull-up before it"
+        }
+        lassign $before up_on up_off value
+        if {$up_off eq ""} {
+            error "the pull-up before [format %.6g $down_on] s never turns off"
+        }
+        if {$up_on == -Inf} continue
+        set next {}
+        foreach up $ups {
+            if {[lindex $up 2] == $value && [lindex $up 0] > $up_on} {
+                set next [lindex $up 0]
+                break
+            }
+        }
+        lappend result [dict create value $value up_on $up_on up_off $up_off \
+            down_on $down_on down_off $down_off next_up $next]
+    }
+    if {[llength $result] < $count} {
+        error "[llength $result] transactions, fewer than $count"
+    }
+    set values [lsort -unique [lmap transaction $result {dict get $transaction value}]]
+    if {[llength $values] != 2} {
+        error "the transactions carry values {$values} only"
+    }
+    return $result
+}
+
+# start of the first full edge of an aggressor whose first 10% of swing is
+# passed at or after a time, found by extending its 10% to 90% segment to
+# the whole swing; falling for below, rising for above, {} when none
+proc protocol::edge {times values after side supply} {
+    variable finish
+    set near [expr {$finish * $supply}]
+    set far [expr {(1 - $finish) * $supply}]
+    if {$side eq "below"} {
+        lassign [list $far $near] first_level second_level
+    } else {
+        lassign [list $near $far] first_level second_level
+    }
+    set first [crossing $times $values $after Inf $first_level $side]
+    if {$first eq ""} {
+        return {}
+    }
+    set second [crossing $times $values $first Inf $second_level $side]
+    if {$second eq ""} {
+        return {}
+    }
+    return [expr {$first - ($second - $first) * $finish / (1 - 2 * $finish)}]
+}
+
+# distance from a pulse end to the start of its aligned edge, an error when
+# the edge is missing or starts further away than the alignment allows
+proc protocol::aligned {times values name pulse end side supply} {
+    variable alignment
+    set motion [expr {$side eq "below" ? "fall" : "rise"}]
+    set start [edge $times $values [expr {$end - $alignment}] $side $supply]
+    if {$start eq ""} {
+        error "$name does not $motion after the $pulse pulse that ends at [format %.6g $end] s"
+    }
+    set lag [expr {$start - $end}]
+    if {abs($lag) > $alignment} {
+        set word [expr {$lag > 0 ? "late" : "early"}]
+        error "$name starts to $motion [format %.3g [expr {abs($lag) * 1e12}]] ps $word for the $pulse pulse that ends at [format %.6g $end] s, more than [format %.3g [expr {$alignment * 1e12}]] ps"
+    }
+    return [expr {abs($lag)}]
+}
+
+# figures of the hold and pulse-width rows, as name value pairs in print
+# order; times in seconds are printed in picoseconds and margins as fractions
+# of the supply
+proc protocol::timing {waves aligned supply vtn vtp low_switch high_switch count} {
+    variable channels
+    variable ends
+    variable aligned_channels
+    variable aligned_rails
+    variable margin
+    variable finish
+    set high_limit [expr {$high_switch + $margin * $supply}]
+    set low_limit [expr {$low_switch - $margin * $supply}]
+
+    # main copy, free-running aggressor
+    set times [vector $waves time]
+    set hold Inf
+    set active_up Inf
+    set active_down Inf
+    set inactive_up Inf
+    set inactive_down Inf
+    set inactive_noise Inf
+    foreach {channel nodes} $channels {
+        if {[catch {
+            lassign $nodes up0 up1 down
+            set counted [transactions $times [vector $waves $up0] [vector $waves $up1] \
+                [vector $waves $down] $supply $vtn $vtp $count]
+            foreach transaction $counted {
+                foreach key {value up_on up_off down_on down_off next_up} {
+                    set $key [dict get $transaction $key]
+                }
+                lassign [lrange [dict get $ends $channel] [expr {2 * $value}] [expr {2 * $value + 1}]] \
+                    sender_name receiver_name
+                set sender [vector $waves $sender_name]
+                set receiver [vector $waves $receiver_name]
+                set next [expr {$next_up eq "" ? [lindex $times end] : $next_up}]
+
+                # The far ends are searched to the end of the run, so a swing
+                # that a later pulse finishes counts from that later crossing,
+                # and one never finished counts from the end of the run.
+                set end [lindex $times end]
+                set risen [crossing $times $receiver $up_on $end [expr {(1 - $finish) * $supply}] above]
+                if {$risen eq ""} { set risen $end }
+                set fallen [crossing $times $sender $down_on $end [expr {$finish * $supply}] below]
+                if {$fallen eq ""} { set fallen $end }
+
+                set active_up [expr {min($active_up, $up_off - $risen)}]
+                set active_down [expr {min($active_down, $down_off - $fallen)}]
+                set inactive_down [expr {min($inactive_down, $down_on - $risen)}]
+                set inactive_up [expr {min($inactive_up, $next - $fallen)}]
+
+                lassign [span $times $receiver $up_off $down_on] least
+                set hold [expr {min($hold, ($least - $high_limit) / $supply)}]
+
+                foreach rail [list $sender $receiver] {
+                    lassign [span $times $rail $risen $down_on] least
+                    set inactive_noise [expr {min($inactive_noise, ($least - $high_limit) / $supply)}]
+                    lassign [span $times $rail $fallen $next] least most
+                    set inactive_noise [expr {min($inactive_noise, ($low_limit - $most) / $supply)}]
+                }
+            }
+        } message]} {
+            error "channel [string toupper $channel]: $message"
+        }
+    }
+
+    # aligned copy, one aggressor a rail
+    set times [vector $aligned time]
+    set active_noise Inf
+    set skew 0.0
+    foreach {channel nodes} $aligned_channels {
+        if {[catch {
+            lassign $nodes up0 up1 down
+            set counted [transactions $times [vector $aligned $up0] [vector $aligned $up1] \
+                [vector $aligned $down] $supply $vtn $vtp $count]
+            foreach transaction $counted {
+                foreach key {value up_off down_on down_off next_up} {
+                    set $key [dict get $transaction $key]
+                }
+                lassign [lrange [dict get $aligned_rails $channel] [expr {3 * $value}] [expr {3 * $value + 2}]] \
+                    sender_name receiver_name aggressor_name
+                set sender [vector $aligned $sender_name]
+                set receiver [vector $aligned $receiver_name]
+                set aggressor [vector $aligned $aggressor_name]
+                set next [expr {$next_up eq "" ? [lindex $times end] : $next_up}]
+
+                # A capture that ends before its pull-up leaves the aggressor
+                # high, so that pulse end has no edge.
+                set lag [aligned $times $aggressor $aggressor_name pull-up $up_off below $supply]
+                set skew [expr {max($skew, $lag)}]
+                if {$down_off > $up_off} {
+                    set lag [aligned $times $aggressor $aggressor_name pull-down $down_off above $supply]
+                    set skew [expr {max($skew, $lag)}]
+                }
+
+                lassign [span $times $receiver $up_off $down_on] least
+                set active_noise [expr {min($active_noise, ($least - $high_limit) / $supply)}]
+                lassign [span $times $sender $down_off $next] least most
+                set active_noise [expr {min($active_noise, ($low_limit - $most) / $supply)}]
+            }
+        } message]} {
+            error "aligned copy, channel [string toupper $channel]: $message"
+        }
+    }
+
+    set active [expr {min($active_up, $active_down)}]
+    set inactive [expr {min($inactive_up, $inactive_down)}]
+    return [list hold_margin $hold \
+        pw_active_ps [expr {$active * 1e12}] \
+        pw_active_up_ps [expr {$active_up * 1e12}] \
+        pw_active_down_ps [expr {$active_down * 1e12}] \
+        pw_active_noise $active_noise \
+        aligned_skew_ps [expr {$skew * 1e12}] \
+        pw_inactive_ps [expr {$inactive * 1e12}] \
+        pw_inactive_up_ps [expr {$inactive_up * 1e12}] \
+        pw_inactive_down_ps [expr {$inactive_down * 1e12}] \
+        pw_inactive_noise $inactive_noise]
+}
+
+# ----------------------------------------------------------------------------
 # Reset
 # ----------------------------------------------------------------------------
 
@@ -367,9 +655,9 @@ proc protocol::reset {waves supply switch release window} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# the figures of a log and its waveform file, as name value pairs in print
-# order
-proc protocol::figures {log text} {
+# the figures of a log, its waveform file and the aligned copy's waveform
+# file, as name value pairs in print order
+proc protocol::figures {log text aligned_text} {
     variable numbers
     variable channels
     variable rails
@@ -427,6 +715,12 @@ proc protocol::figures {log text} {
         }
     }
     lappend figures swing_margin [expr {min($band_least, $noise_least)}] swing_band $band_least swing_noise $noise_least
+
+    if {[catch {waves $aligned_text} aligned]} {
+        error "aligned copy: $aligned"
+    }
+    lappend figures {*}[timing $waves $aligned $supply $vtn $vtp $inv_lo_switch $inv_hi_switch \
+        [expr {int($transactions)}]]
     return $figures
 }
 
@@ -435,14 +729,14 @@ proc protocol::figures {log text} {
 # ----------------------------------------------------------------------------
 
 proc protocol::main {arguments} {
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh bench/protocol.tcl RUN_LOG WAVES"
+    if {[llength $arguments] != 3} {
+        puts stderr "usage: tclsh bench/protocol.tcl RUN_LOG WAVES ALIGNED"
         return 2
     }
-    lassign $arguments log_path wave_path
+    lassign $arguments log_path wave_path aligned_path
     if {[catch {
         set texts {}
-        foreach path [list $log_path $wave_path] {
+        foreach path [list $log_path $wave_path $aligned_path] {
             set channel [open $path r]
             lappend texts [read $channel]
             close $channel

@@ -103,6 +103,93 @@ XVtp   dp    sweep  vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1
 Xprobe sweep 0      sweep  0  vdd  vdd  0  st_sstfb_1
 
 * ----------------------------------------------------------------------------
+* Aligned aggressors
+* ----------------------------------------------------------------------------
+* A further copy of the three stages (pulse) carries the same channel loads,
+* but each rail of its stage under test couples to an aggressor of its own.
+* That aggressor falls when the rail's pull-up pulse ends and rises when the
+* receiver's pull-down pulse ends, so every edge moves against the held value.
+Xpulse_left  xp1         xp0         pls0        pls1        rn      vdd  0  st_sstfb_1
+Xpulse_dut   plr0        plr1        prs0        prs1        rn      vdd  0  st_sstfb_1
+Xpulse_right prr0        prr1        xp0         xp1         rn      vdd  0  st_sstfb_1
+.ic v(xp0)={vdd} v(xp1)=0 v(pls0)=0 v(pls1)=0 v(plr0)=0 v(plr1)=0
++   v(prs0)=0 v(prs1)=0 v(prr0)=0 v(prr1)=0
+
+Rpls0  pls0  plr0    {max(100*load, 0.01)}
+Rpls1  pls1  plr1    {max(100*load, 0.01)}
+Rprs0  prs0  prr0    {max(100*load, 0.01)}
+Rprs1  prs1  prr1    {max(100*load, 0.01)}
+
+Cpls0  pls0  0       {7.5f*load}
+Cplr0  plr0  0       {7.5f*load}
+Cpls1  pls1  0       {7.5f*load}
+Cplr1  plr1  0       {7.5f*load}
+Cprs0  prs0  0       {7.5f*load}
+Cprr0  prr0  0       {7.5f*load}
+Cprs1  prs1  0       {7.5f*load}
+Cprr1  prr1  0       {7.5f*load}
+
+Capls0 pls0  agg_l0  {2.5f*load}
+Caplr0 plr0  agg_l0  {2.5f*load}
+Capls1 pls1  agg_l1  {2.5f*load}
+Caplr1 plr1  agg_l1  {2.5f*load}
+Caprs0 prs0  agg_r0  {2.5f*load}
+Caprr0 prr0  agg_r0  {2.5f*load}
+Caprs1 prs1  agg_r1  {2.5f*load}
+Caprr1 prr1  agg_r1  {2.5f*load}
+
+* The trigger is built from B-sources. Two comparators sharp to 2 mV (up,
+* down) find the instants when a driver gate crosses its threshold, and they
+* alone set the edge times. Two state nodes settle within about 10 ps while
+* the pulses are on: armed (the rail's pull-up has turned on since its last
+* capture) and seen (the pull-down has turned on since that pull-up ended).
+* They switch on A 50 mV clear of vtn (on, off), so that neither moves while
+* the sharp comparator is changing and the aggressor keeps its full swing. A
+* current into 1 pF slews the aggressor by VDD in 125 ps, 100 ps from 10% to
+* 90%. The 1 pF, rather than a smaller node, keeps the ramp's corners in
+* ngspice's step control, so each edge starts within a few picoseconds of
+* its pulse end.
+.subckt aligned_edge up_gate down_gate agg trip_up trip_down vdd
+Bup     up     0  V = 0.5 + 0.5*tanh((v(trip_up) - v(up_gate))/2m)
+Bdown   down   0  V = 0.5 + 0.5*tanh((v(down_gate) - v(trip_down))/2m)
+Bon     on     0  V = 0.5 + 0.5*tanh((v(down_gate) - v(trip_down) - 50m)/2m)
+Boff    off    0  V = 0.5 + 0.5*tanh((v(trip_down) - 50m - v(down_gate))/2m)
+Barmed  0  armed  I = 0.1m*(v(up)*(1 - v(armed)) - v(seen)*v(off)*v(armed))
+Bseen   0  seen   I = 0.1m*(v(on)*(1 - v(up))*(1 - v(seen)) - v(up)*v(seen))
+Carmed  armed  0  1f
+Cseen   seen   0  1f
+Rarmed  armed  0  1T
+Rseen   seen   0  1T
+Btarget target 0  V = v(vdd)*(1 - v(armed)*(1 - v(up))*(1 - v(seen)*(1 - v(down))))
+Bslew   0  ramp   I = 1p*v(vdd)/125p*tanh((v(target) - v(ramp))/50m)
+Cramp   ramp   0  1p
+Rramp   ramp   target  1G
+Bagg    agg    0  V = v(ramp)
+.ends aligned_edge
+
+Xedge_l0 xpulse_left.s0 xpulse_dut.a   agg_l0 trip_up trip_down vdd aligned_edge
+Xedge_l1 xpulse_left.s1 xpulse_dut.a   agg_l1 trip_up trip_down vdd aligned_edge
+Xedge_r0 xpulse_dut.s0  xpulse_right.a agg_r0 trip_up trip_down vdd aligned_edge
+Xedge_r1 xpulse_dut.s1  xpulse_right.a agg_r1 trip_up trip_down vdd aligned_edge
+
+* The comparators' thresholds (VDD - vtp and vtn) are set before the run by
+* a coarse sweep of the threshold devices, since the run needs them as
+* voltages. The reader checks every edge against the printed thresholds.
+Vtrip_up   trip_up   0  0
+Vtrip_down trip_down 0  0
+.csparam trigger_supply = {vdd}
+
+.control
+dc vsweep 0 $&trigger_supply 10m
+let trigger_idn = -i(vdn)
+let trigger_idp = i(vdp)
+meas dc trigger_vtn when trigger_idn=0.492u
+meas dc trigger_vtp_gate when trigger_idp=0.769u fall=1
+alter vtrip_down dc = trigger_vtn
+alter vtrip_up dc = trigger_vtp_gate
+.endc
+
+* ----------------------------------------------------------------------------
 * Run and measures
 * ----------------------------------------------------------------------------
 .csparam load_value = {load}
@@ -135,6 +222,14 @@ meas dc inv_hi_switch when v(xprobe.k0)=v(sweep)
 let vtp = v(vdd)[0] - vtp_gate
 echo vtp = $&vtp
 wrdata thresholds idn idp v(xprobe.m0) v(xprobe.k0)
+.endc
+
+* ----------------------------------------------------------------------------
+* Aligned waveforms
+* ----------------------------------------------------------------------------
+.control
+setplot tran1
+wrdata aligned v(agg_l0) v(agg_l1) v(agg_r0) v(agg_r1) v(pls0) v(pls1) v(plr0) v(plr1) v(prs0) v(prs1) v(prr0) v(prr1) v(xpulse_left.s0) v(xpulse_left.s1) v(xpulse_dut.a) v(xpulse_dut.s0) v(xpulse_dut.s1) v(xpulse_right.a)
 .endc
 
 .end

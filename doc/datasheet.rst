@@ -585,31 +585,74 @@ reset                every rail starts full and S and A active, RN reset of the 
                      no transaction follows for 20 ns
 ==================== ============================================= ===========================================
 
-Three rows are built so far: reset, no fight and swing. Hold, pulse width
-active, pulse width inactive and never floats are not built yet and stand
-on signoff/pending. The figures of the runs of 2026-12-22 (``signoff sim
-signoff/stlib.toml protocol_sstfb --at load=0,1`` at tt and ss, on the
-extracted netlist) are given below. Margins are fractions of VDD or
-picoseconds, and each row's limit is a least margin of zero.
+Six rows are built so far: reset, no fight, swing, hold, pulse width active
+and pulse width inactive. Never floats is not built yet and stands on
+signoff/pending.
 
-================= ============ ============ ============ ============
-figure            tt, least    tt, greatest ss, least    ss, greatest
-================= ============ ============ ============ ============
-reset margin      -0.0342      -0.0341      -0.0339      -0.0338
-no-fight margin   -29.6 ps     -80.5 ps     -48.9 ps     -174.9 ps
-swing margin      0.0723       0.0036       0.0743       -0.0114
-Vtn, pull-down    0.386 V      0.386 V      0.375 V      0.375 V
-abs(Vtp), pull-up 0.383 V      0.383 V      0.377 V      0.377 V
-================= ============ ============ ============ ============
+The hold and pulse-width rows take the transactions that the no-fight row
+counts, each a pulse of one rail's pull-up and the receiver's pull-down that
+captures it. A driver is on while its gate is past one threshold voltage,
+and a rail has finished its swing at the far end when it passes 90% of VDD
+(receiver's end, after a pull-up) or 10% of VDD (sender's end, after a
+pull-down). The intervals of each row are listed below. An interval that
+ends before it starts is judged at its end alone.
 
-The unpatched cell fails three of these, each listed on signoff/pending
+============================ ================================= ===================================
+row                          interval                          judged
+============================ ================================= ===================================
+hold                         pull-up off to pull-down on       receiver's end, 20% of VDD above
+                                                               INV_HI's switching point
+pulse width active           far end finished to pulse end     time of at least zero
+pulse width active, noise    pull-up off to pull-down on, and  far end, as for hold (high) or 20%
+                             pull-down off to the rail's next  of VDD below INV_LO's switching point
+                             pull-up on                        (low)
+pulse width inactive         far end finished to pull-down on, time of at least zero
+                             and to the rail's next pull-up on
+pulse width inactive, noise  the same intervals                both ends, as above
+============================ ================================= ===================================
+
+The noise of pulse width active is judged on a further copy of the three
+stages with the same loads, in which each rail of the stage under test
+couples to an aggressor of its own. B-sources in the bench start each
+aggressor edge at a pulse end of that rail's drivers, falling when a
+pull-up ends and rising when a pull-down ends, and bench/protocol.tcl fails
+the run when any edge of a counted transaction starts more than 10 ps from
+its pulse end. The other rows use the free-running aggressor. The next
+pull-up of a rail is that rail's own, or the end of the run when the run
+holds none.
+
+The figures of the runs of 2026-12-22 (``signoff sim signoff/stlib.toml
+protocol_sstfb`` at tt and ss, on the extracted netlist) are given below.
+Margins are fractions of VDD or picoseconds, and each row's limit is a
+least margin of zero.
+
+============================ ============ ============ ============ ============
+figure                       tt, least    tt, greatest ss, least    ss, greatest
+============================ ============ ============ ============ ============
+reset margin                 -0.0342      -0.0341      -0.0339      -0.0338
+no-fight margin              -29.5 ps     -80.6 ps     -48.9 ps     -174.8 ps
+swing margin                 0.0722       0.0037       0.0743       -0.0114
+hold margin                  0.296        0.193        0.284        0.216
+pulse width active           138.8 ps     -389.7 ps    233.4 ps     -633.3 ps
+pulse width active, noise    0.241        0.058        0.229        0.021
+pulse width inactive         119.3 ps     78.7 ps      207.9 ps     145.1 ps
+pulse width inactive, noise  0.158        0.120        0.148        0.096
+aligned edge, worst offset   5.1 ps       5.2 ps       5.1 ps       5.3 ps
+Vtn, pull-down               0.386 V      0.386 V      0.375 V      0.375 V
+abs(Vtp), pull-up            0.383 V      0.383 V      0.377 V      0.377 V
+============================ ============ ============ ============ ============
+
+The unpatched cell fails four of these, each listed on signoff/pending
 with its figure. After reset, S1 of the stage under test dips to 91.6% of
 VDD about 135 ps after RN rises and recovers through its keeper over about
 0.5 ns, at either load. Its cause is not yet shown. In every hand-over the
 sender's pull-up is still on when the receiver's pull-down turns on, by up
 to 175 ps at ss with the greatest load, so the stage fails the no-fight
 row. At ss with the greatest load, one high phase of L0 peaks at 0.939 of
-VDD. The circuit is to be fixed at these causes, and the limits stay.
+VDD. With the greatest load, the last stage's pull-down on channel R ends
+while the stage under test's end of the rail is still above 10% of VDD,
+and that end then falls through the sender's hold-low, up to 633 ps later
+at ss. The circuit is to be fixed at these causes, and the limits stay.
 
 The threshold voltages were compared with the DC sweep that gives them (at
 100 nA times W/L): the NMOS current crosses its target between 0.385 and
@@ -619,8 +662,15 @@ least load, the transaction at 2.0 ns) and gave +3.7 ps, as the reader did.
 The bump of a held low rail when the aggressor fires does not yet agree
 with the capacitive divider. It reads 0.163 V at tt and 0.165 V at ss,
 against 0.30 V for 5 fF over the 20 fF of wire and about 0.21 V with an
-estimated 8 fF of pins, and the difference is not yet explained. No pulse
-width is compared, because that row is not built.
+estimated 8 fF of pins, and the difference is not yet explained.
+
+One pulse width was read from the waveform of the same run (tt, least load,
+the first counted pull-up of L0). From the printed samples, S0 of the stage
+before passes VDD - vtp (0.8166 V) upward at 814.08 ps, and L0 at the stage
+under test passes 90% of VDD (1.08 V) at 652.56 ps, so the pulse lasts
+161.52 ps past the far end's finish. The reader gives 161.52 ps for that
+pulse. bench/waveform.tcl, at half of the highest level, shows the same
+pulse from 0.590 ns (L0 high) to 0.790 ns (S0 high again).
 
 5 Routed block
 ==============

@@ -23,15 +23,20 @@ proc read_text {path} {
     return $text
 }
 
-# log and waveform file of a case
+# log, waveform file and aligned copy's waveform file of a case, the last
+# being the base case's when the case has none of its own
 proc paths {name} {
-    list [file join $::cases ${name}_log.out] [file join $::cases ${name}_waves.out]
+    set aligned [file join $::cases ${name}_aligned.out]
+    if {![file exists $aligned]} {
+        set aligned [file join $::cases base_aligned.out]
+    }
+    list [file join $::cases ${name}_log.out] [file join $::cases ${name}_waves.out] $aligned
 }
 
 # figures of a case, as a dict
 proc figures {name} {
-    lassign [paths $name] log waves
-    protocol::figures [read_text $log] [read_text $waves]
+    lassign [paths $name] log waves aligned
+    protocol::figures [read_text $log] [read_text $waves] [read_text $aligned]
 }
 
 # figures rounded to four decimals
@@ -280,17 +285,207 @@ test protocol-6.2 {a garbled waveform file prints nothing and exits with 1} -bod
 } -match glob -result {1 {} {protocol.tcl: */garbled_log.out: line 38 of the waveform file holds '1.0O', not a finite number}}
 
 test protocol-6.3 {a missing waveform file} -body {
-    lassign [paths base] log
-    script $log [file join $::cases absent_waves.out]
+    lassign [paths base] log waves aligned
+    script $log [file join $::cases absent_waves.out] $aligned
 } -match glob -result {1 {} {protocol.tcl: */base_log.out: couldn't open *}}
 
 test protocol-6.4 {a missing log} -body {
-    lassign [paths base] log waves
-    script [file join $::cases absent_log.out] $waves
+    lassign [paths base] log waves aligned
+    script [file join $::cases absent_log.out] $waves $aligned
 } -match glob -result {1 {} {protocol.tcl: */absent_log.out: couldn't open *}}
 
 test protocol-6.5 {no files named} -body {
     script
-} -result {2 {} {usage: tclsh bench/protocol.tcl RUN_LOG WAVES}}
+} -result {2 {} {usage: tclsh bench/protocol.tcl RUN_LOG WAVES ALIGNED}}
+
+test protocol-6.6 {a missing waveform file of the aligned copy} -body {
+    lassign [paths base] log waves
+    script $log $waves [file join $::cases absent_aligned.out]
+} -match glob -result {1 {} {protocol.tcl: */base_log.out: couldn't open *}}
+
+test protocol-6.7 {the script prints the hold and pulse-width figures} -body {
+    lassign [script {*}[paths base]] status output message
+    list $status [lrange [split $output \n] end-9 end] $message
+} -match glob -result {0 {{hold_margin          = 0.3} {pw_active_ps         = 290} {pw_active_up_ps      = 430} {pw_active_down_ps    = 290} {pw_active_noise      = 0.3} {aligned_skew_ps      = *e-13} {pw_inactive_ps       = 590} {pw_inactive_up_ps    = 1720} {pw_inactive_down_ps  = 590} {pw_inactive_noise    = 0.2}} {}}
+
+# ----------------------------------------------------------------------------
+# Hold and pulse widths of a case with round numbers
+# ----------------------------------------------------------------------------
+
+test protocol-7.1 {hold: the receiver's end from the pull-up's end to the capture} -body {
+    rounded base {hold_margin}
+} -result {hold_margin 0.3000}
+
+test protocol-7.2 {pulse width active: pulse end after the far end passes 90% of its swing} -body {
+    rounded base {pw_active_ps pw_active_up_ps pw_active_down_ps}
+} -result {pw_active_ps 290.0000 pw_active_up_ps 430.0000 pw_active_down_ps 290.0000}
+
+test protocol-7.3 {pulse width active: far ends with edges aligned to the pulse ends} -body {
+    rounded base {pw_active_noise aligned_skew_ps}
+} -result {pw_active_noise 0.3000 aligned_skew_ps 0.0000}
+
+test protocol-7.4 {pulse width inactive: the last of the pull-up's window ends at the end of the run} -body {
+    rounded base {pw_inactive_ps pw_inactive_up_ps pw_inactive_down_ps}
+} -result {pw_inactive_ps 590.0000 pw_inactive_up_ps 1720.0000 pw_inactive_down_ps 590.0000}
+
+test protocol-7.5 {pulse width inactive: each window opens at 10% or 90% of the swing} -body {
+    rounded base {pw_inactive_noise}
+} -result {pw_inactive_noise 0.2000}
+
+test protocol-7.6 {hold: a dip at the sender's end is not judged} -body {
+    rounded hold_sender {hold_margin}
+} -result {hold_margin 0.3000}
+
+test protocol-7.7 {pulse width active: the main copy's rails are not judged for noise} -body {
+    rounded active_noise_main {hold_margin pw_active_noise}
+} -result {hold_margin 0.0500 pw_active_noise 0.3000}
+
+test protocol-7.8 {a far end that does not finish in its transaction counts from the next crossing} -body {
+    rounded active_never {pw_active_up_ps pw_inactive_down_ps}
+} -result {pw_active_up_ps -2570.0000 pw_inactive_down_ps -2410.0000}
+
+test protocol-7.9 {a low rail is held until its own rail's next pull-up} -body {
+    rounded inactive_noise_own_rail {pw_inactive_noise}
+} -result {pw_inactive_noise 0.0500}
+
+test protocol-7.10 {a capture inside its pull-up needs no rising edge} -body {
+    rounded aligned_capture_inside {aligned_skew_ps}
+} -result {aligned_skew_ps 0.0000}
+
+test protocol-7.11 {an edge 9 ps late is aligned} -body {
+    rounded aligned_inside {aligned_skew_ps}
+} -result {aligned_skew_ps 9.0000}
+
+# ----------------------------------------------------------------------------
+# Least of hold and pulse widths over transactions, channels, rails, drivers
+# ----------------------------------------------------------------------------
+
+test protocol-8.1 {hold is the least, here at the first transaction and rail 0} -body {
+    rounded hold_first {hold_margin}
+} -result {hold_margin 0.0500}
+
+test protocol-8.2 {hold is the least, here at the later transaction and rail 1} -body {
+    rounded hold_later {hold_margin}
+} -result {hold_margin 0.0500}
+
+test protocol-8.3 {hold is the least, here on channel R} -body {
+    rounded hold_right {hold_margin}
+} -result {hold_margin 0.0500}
+
+test protocol-8.4 {pulse width active is the least, here of the first pull-down on L} -body {
+    rounded active_first {pw_active_ps pw_active_down_ps}
+} -result {pw_active_ps 130.0000 pw_active_down_ps 130.0000}
+
+test protocol-8.5 {pulse width active is the least, here of the later pull-down on L} -body {
+    rounded active_later {pw_active_ps pw_active_down_ps}
+} -result {pw_active_ps 110.0000 pw_active_down_ps 110.0000}
+
+test protocol-8.6 {pulse width active is the least, here of a pull-up} -body {
+    rounded active_up {pw_active_ps pw_active_up_ps pw_active_down_ps}
+} -result {pw_active_ps 230.0000 pw_active_up_ps 230.0000 pw_active_down_ps 290.0000}
+
+test protocol-8.7 {aligned noise is the least, here of a high rail, the first transaction} -body {
+    rounded active_noise_high {pw_active_noise}
+} -result {pw_active_noise 0.0500}
+
+test protocol-8.8 {aligned noise is the least, here of a low rail, the later transaction} -body {
+    rounded active_noise_low {pw_active_noise}
+} -result {pw_active_noise 0.0500}
+
+test protocol-8.9 {aligned noise is the least, here on channel R} -body {
+    rounded active_noise_right {pw_active_noise}
+} -result {pw_active_noise 0.0500}
+
+test protocol-8.10 {pulse width inactive is the least, here of a pull-up} -body {
+    rounded inactive_up {pw_inactive_ps pw_inactive_up_ps pw_inactive_down_ps}
+} -result {pw_inactive_ps 540.0000 pw_inactive_up_ps 540.0000 pw_inactive_down_ps 590.0000}
+
+test protocol-8.11 {pulse width inactive is the least, here of the later pull-down on L} -body {
+    rounded inactive_later {pw_inactive_ps pw_inactive_down_ps}
+} -result {pw_inactive_ps 510.0000 pw_inactive_down_ps 510.0000}
+
+test protocol-8.12 {pulse width inactive is the least, here on channel R} -body {
+    rounded inactive_right {pw_inactive_ps pw_inactive_down_ps}
+} -result {pw_inactive_ps 530.0000 pw_inactive_down_ps 530.0000}
+
+test protocol-8.13 {inactive noise is the least, here of a high rail, the first transaction} -body {
+    rounded inactive_noise_high {pw_inactive_noise}
+} -result {pw_inactive_noise 0.0500}
+
+test protocol-8.14 {inactive noise is the least, here of a low rail, the later transaction} -body {
+    rounded inactive_noise_low {pw_inactive_noise}
+} -result {pw_inactive_noise 0.0500}
+
+test protocol-8.15 {inactive noise is the least, here on channel R} -body {
+    rounded inactive_noise_right {pw_inactive_noise}
+} -result {pw_inactive_noise 0.0500}
+
+# ----------------------------------------------------------------------------
+# Hold and pulse widths just past each limit
+# ----------------------------------------------------------------------------
+
+test protocol-9.1 {a held rail just past the noise margin before its capture} -body {
+    past hold_past hold_margin
+} -result 0.0010
+
+test protocol-9.2 {a pull-down that ends 1 ps before the far end passes 10%} -body {
+    past active_down_past pw_active_ps
+} -result 1.0000
+
+test protocol-9.3 {a pull-up that ends 1 ps before the far end passes 90%} -body {
+    past active_up_past pw_active_ps
+} -result 1.0000
+
+test protocol-9.4 {a far end just past the noise margin after an aligned fall} -body {
+    past active_noise_past pw_active_noise
+} -result 0.0010
+
+test protocol-9.5 {a far end just past the noise margin after an aligned rise} -body {
+    past active_noise_low_past pw_active_noise
+} -result 0.0010
+
+test protocol-9.6 {a capture 1 ps before the receiver's end passes 90%} -body {
+    past inactive_down_past pw_inactive_ps
+} -result 1.0000
+
+test protocol-9.7 {a next pull-up 1 ps before the sender's end passes 10%} -body {
+    past inactive_up_past pw_inactive_ps
+} -result 1.0000
+
+test protocol-9.8 {a finished high rail just past the noise margin} -body {
+    past inactive_noise_past pw_inactive_noise
+} -result 0.0010
+
+test protocol-9.9 {a finished low rail just past the noise margin} -body {
+    past inactive_noise_low_past pw_inactive_noise
+} -result 0.0010
+
+# ----------------------------------------------------------------------------
+# Aligned copies that can't be judged or read
+# ----------------------------------------------------------------------------
+
+test protocol-10.1 {an aligned edge 11 ps late} -body {
+    figures aligned_late
+} -returnCodes error -result {aligned copy, channel L: v(agg_l0) starts to fall 11 ps late for the pull-up pulse that ends at 1.07e-09 s, more than 10 ps}
+
+test protocol-10.2 {an aligned edge 11 ps early} -body {
+    figures aligned_early
+} -returnCodes error -result {aligned copy, channel R: v(agg_r1) starts to rise 11 ps early for the pull-down pulse that ends at 2.07e-09 s, more than 10 ps}
+
+test protocol-10.3 {a pulse end without its aligned edge} -body {
+    figures aligned_no_rise
+} -returnCodes error -result {aligned copy, channel R: v(agg_r1) starts to rise 2.9e+03 ps late for the pull-down pulse that ends at 2.07e-09 s, more than 10 ps}
+
+test protocol-10.4 {an aligned copy without an aggressor} -body {
+    figures aligned_missing_vector
+} -returnCodes error -result {aligned copy, channel R: the waveform file holds no v(agg_r1)}
+
+test protocol-10.5 {a garbled sample of the aligned copy} -body {
+    figures aligned_garbled
+} -returnCodes error -result {aligned copy: line 44 of the waveform file holds '1.0O', not a finite number}
+
+test protocol-10.6 {an empty waveform file of the aligned copy} -body {
+    figures aligned_empty
+} -returnCodes error -result {aligned copy: the waveform file is empty}
 
 cleanupTests

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # generate.py      writes the protocol reader's test logs
 # ----------------------------------------------------------------------------
-# python3 tests/cases/protocol/generate.py writes every *_log.out and
-# *_waves.out of this folder. The files carry no header of their own,
-# because the reader refuses any line that ngspice would not print.
+# python3 tests/cases/protocol/generate.py writes every *_log.out,
+# *_waves.out and *_aligned.out of this folder. The files carry no header of
+# their own, because the reader refuses any line that ngspice would not
+# print. A case without its own *_aligned.out is read with the base case's.
 import os, copy
 out = os.path.dirname(os.path.abspath(__file__))
 E = 0.1  # edge, ns
@@ -52,7 +53,7 @@ base_l = [(0, 0.5, 1.0, 1.2, 1.6), (1, 2.0, 2.5, 2.72, 3.1), (0, 3.5, 4.0, 4.2, 
 # L: release 160, 180; return (next up fall crossing 0.7 at uf+0.03) - (down fall crossing 0.3 at df+0.07)
 base_r = [(1, 0.9, 1.4, 1.64, 2.0), (0, 2.4, 2.9, 3.14, 3.5), (1, 3.9, 4.4, 4.64, 4.9)]
 
-def case(name, log=None, l=base_l, r=base_r, r_start=(0, 0.2), reset=None, drop=None, edit=None, raw=None, peaks={}, extra={}, floors={}, early=None):
+def case(name, log=None, l=base_l, r=base_r, r_start=(0, 0.2), reset=None, drop=None, edit=None, raw=None, peaks={}, extra={}, floors={}, early=None, rises={}, falls={}, aligned=None):
     logtext = log if log is not None else base_log
     if raw is not None:
         open(os.path.join(out, f'{name}_waves.out'), 'w').write(raw)
@@ -76,7 +77,9 @@ def case(name, log=None, l=base_l, r=base_r, r_start=(0, 0.2), reset=None, drop=
                             continue
                         level = peaks.get((node, index), 1.0)
                         floor = floors.get((node, index), 0.0)
-                        pts += [(uf + 0.05, 0.0), (uf + 0.15, level), (dr + 0.05, level), (dr + 0.15, floor)]
+                        rise = rises.get((node, index), (uf + 0.05, uf + 0.15))
+                        fall = falls.get((node, index), (dr + 0.05, dr + 0.15))
+                        pts += [(rise[0], 0.0), (rise[1], level), (fall[0], level), (fall[1], floor)]
                     pts += extra.get(node, [])
                     signals[node] = (pts, 0.0)
         # aggressor: rises at 2.0, falls at 3.5
@@ -93,27 +96,69 @@ def case(name, log=None, l=base_l, r=base_r, r_start=(0, 0.2), reset=None, drop=
         if reset:
             for n, pts in reset.items():
                 signals[n] = (signals[n][0] + pts, signals[n][1])
+        if aligned is not None:
+            write_aligned(name, signals, l, r, **aligned)
         if drop:
             del signals[drop]
         names = ['v(agg)', 'v(ls0)', 'v(ls1)', 'v(lr0)', 'v(lr1)', 'v(rs0)', 'v(rs1)', 'v(rr0)', 'v(rr1)', 'v(xleft.s0)', 'v(xleft.s1)', 'v(xdut.a)', 'v(xdut.s0)', 'v(xdut.s1)', 'v(xright.a)'] + rails + ['v(xreset_dut.s0)', 'v(xreset_dut.s1)', 'v(xreset_dut.a)']
-        names = [n for n in names if n in signals]
-        times = set(round(0.25 * k, 6) for k in range(21))
-        for n in names:
-            for tp, vp in signals[n][0]:
-                times.add(round(tp, 6))
-        times = sorted(times)
-        lines = [' time' + ''.join(f'  {n:<16}' for n in names)]
-        for t in times:
-            row = f' {t*1e-9:.6e}'
-            for n in names:
-                pts, init = signals[n]
-                row += f'  {value_at(pts, init, t):<16.9g}'
-            lines.append(row)
-        text = '\n'.join(lines) + '\n'
-        if edit:
-            text = edit(text)
-        open(os.path.join(out, f'{name}_waves.out'), 'w').write(text)
+        write_table(f'{name}_waves.out', signals, names, edit)
     open(os.path.join(out, f'{name}_log.out'), 'w').write(logtext)
+
+def write_table(file_name, signals, names, edit=None):
+    names = [n for n in names if n in signals]
+    times = set(round(0.25 * k, 6) for k in range(21))
+    for n in names:
+        for tp, vp in signals[n][0]:
+            times.add(round(tp, 6))
+    times = sorted(times)
+    lines = [' time' + ''.join(f'  {n:<16}' for n in names)]
+    for t in times:
+        row = f' {t*1e-9:.6e}'
+        for n in names:
+            pts, init = signals[n]
+            row += f'  {value_at(pts, init, t):<16.9g}'
+        lines.append(row)
+    text = '\n'.join(lines) + '\n'
+    if edit:
+        text = edit(text)
+    open(os.path.join(out, file_name), 'w').write(text)
+
+# the aligned copy: the main copy's gates and rails under their own names,
+# and one aggressor a rail that falls 0.125 ns from each pull-up's end (gate
+# through 0.7 at ur + 0.07) and rises from each pull-down's end (df + 0.07);
+# shift moves one edge, keyed (aggressor, transaction index, 'fall' or 'rise')
+def write_aligned(name, signals, l, r, extra={}, shift={}, drop=None, edit=None, raw=None):
+    if raw is not None:
+        open(os.path.join(out, f'{name}_aligned.out'), 'w').write(raw)
+        return
+    rename = {'v(xleft.s0)': 'v(xpulse_left.s0)', 'v(xleft.s1)': 'v(xpulse_left.s1)', 'v(xdut.a)': 'v(xpulse_dut.a)',
+              'v(xdut.s0)': 'v(xpulse_dut.s0)', 'v(xdut.s1)': 'v(xpulse_dut.s1)', 'v(xright.a)': 'v(xpulse_right.a)'}
+    for prefix in ('l', 'r'):
+        for end in ('s', 'r'):
+            for value in (0, 1):
+                rename[f'v({prefix}{end}{value})'] = f'v(p{prefix}{end}{value})'
+    copied = {rename[n]: (list(pts) + extra.get(rename[n], []), init) for n, (pts, init) in signals.items() if n in rename}
+    for prefix, transactions in (('l', l), ('r', r)):
+        for value in (0, 1):
+            node = f'v(agg_{prefix}{value})'
+            pts = []
+            for index, (tv, uf, ur, dr, df) in enumerate(transactions):
+                if tv != value:
+                    continue
+                fall = ur + 0.07 + shift.get((node, index, 'fall'), 0.0)
+                pts += [(fall, 1.0), (fall + 0.125, 0.0)]
+                # a capture inside its pull-up has no rising edge, nor has a
+                # rise shifted by None
+                rise_shift = shift.get((node, index, 'rise'), 0.0)
+                if df > ur and rise_shift is not None:
+                    rise = df + 0.07 + rise_shift
+                    pts += [(rise, 0.0), (rise + 0.125, 1.0)]
+            copied[node] = (pts, 1.0)
+    if drop:
+        del copied[drop]
+    names = ['v(agg_l0)', 'v(agg_l1)', 'v(agg_r0)', 'v(agg_r1)', 'v(pls0)', 'v(pls1)', 'v(plr0)', 'v(plr1)', 'v(prs0)', 'v(prs1)', 'v(prr0)', 'v(prr1)',
+             'v(xpulse_left.s0)', 'v(xpulse_left.s1)', 'v(xpulse_dut.a)', 'v(xpulse_dut.s0)', 'v(xpulse_dut.s1)', 'v(xpulse_right.a)']
+    write_table(f'{name}_aligned.out', copied, names, edit)
 
 def value_at(pts, init, t):
     pts = sorted(pts)
@@ -161,7 +206,7 @@ def with_l(index, item):
 def with_r(index, item):
     r = list(base_r); r[index] = item; return r
 
-case('base')
+case('base', aligned={})
 case('fight_second', l=with_l(1, (1, 2.0, 2.5, 2.68, 3.1)))
 case('fight_return', l=[(0, 0.5, 1.0, 1.2, 1.6), (1, 1.74, 2.5, 2.72, 3.1), (0, 3.5, 4.0, 4.2, 4.6)])
 case('fight_right', r=with_r(0, (1, 0.9, 1.4, 1.56, 2.0)))
@@ -198,3 +243,46 @@ case('empty_log', log='')
 case('garbled_log', log=base_log.replace('3.000000e-01', '3.0000O0e-01'))
 case('failed_measure', log=base_log.replace('inv_lo_switch       =  5.000000e-01', ' meas dc inv_lo_switch when v(xprobe.m0)=v(sweep) failed!'))
 case('twice', log=base_log + 'vtn = 0.31\n')
+
+# hold, pulse widths and aligned edges
+def dip(start, level):
+    """a triangular excursion of a rail to level, 0.1 ns wide"""
+    base = 1.0 if level > 0.5 else 0.0
+    return [(start, base), (start + 0.05, level), (start + 0.1, base)]
+
+case('hold_first', extra={'v(lr0)': dip(1.1, 0.75), 'v(lr1)': dip(2.6, 0.78)})
+case('hold_later', extra={'v(lr0)': dip(1.1, 0.78), 'v(lr1)': dip(2.6, 0.75)})
+case('hold_right', extra={'v(lr0)': dip(1.1, 0.78), 'v(rr1)': dip(1.52, 0.75)})
+case('hold_sender', extra={'v(ls0)': dip(1.1, 0.6)})
+case('hold_past', extra={'v(lr0)': dip(1.1, 0.699)})
+case('active_first', falls={('v(ls0)', 0): (1.45, 1.55)})
+case('active_later', falls={('v(ls1)', 1): (2.97, 3.07)})
+case('active_up', rises={('v(lr0)', 0): (0.75, 0.85)})
+case('active_down_past', falls={('v(ls0)', 0): (1.581, 1.681)})
+case('active_up_past', rises={('v(lr0)', 0): (0.981, 1.081)})
+case('active_never', peaks={('v(lr0)', 0): 0.85})
+case('active_noise_high', aligned={'extra': {'v(plr0)': dip(1.1, 0.75), 'v(pls1)': dip(3.45, 0.22)}})
+case('active_noise_low', aligned={'extra': {'v(plr0)': dip(1.1, 0.78), 'v(pls1)': dip(3.45, 0.25)}})
+case('active_noise_right', aligned={'extra': {'v(plr0)': dip(1.1, 0.78), 'v(prr1)': dip(1.52, 0.75)}})
+case('active_noise_past', aligned={'extra': {'v(plr0)': dip(1.1, 0.699)}})
+case('active_noise_low_past', aligned={'extra': {'v(pls1)': dip(3.45, 0.301)}})
+case('active_noise_main', extra={'v(lr0)': dip(1.1, 0.75)})
+case('aligned_late', aligned={'shift': {('v(agg_l0)', 0, 'fall'): 0.011}})
+case('aligned_early', aligned={'shift': {('v(agg_r1)', 0, 'rise'): -0.011}})
+case('aligned_inside', aligned={'shift': {('v(agg_l0)', 0, 'fall'): 0.009}})
+case('aligned_no_rise', aligned={'shift': {('v(agg_r1)', 0, 'rise'): None}})
+case('aligned_capture_inside', l=with_l(0, (0, 0.5, 1.0, 0.6, 0.75)), aligned={})
+case('aligned_missing_vector', aligned={'drop': 'v(agg_r1)'})
+case('aligned_garbled', aligned={'edit': lambda s: s.replace('\n 2.500000e-09  1 ', '\n 2.500000e-09  1.0O', 1)})
+case('aligned_empty', aligned={'raw': ''})
+case('inactive_up', falls={('v(ls0)', 0): (2.90, 3.00)})
+case('inactive_later', rises={('v(lr1)', 1): (2.15, 2.25)})
+case('inactive_right', rises={('v(rr1)', 0): (1.05, 1.15)})
+case('inactive_down_past', rises={('v(lr0)', 0): (1.141, 1.241)})
+case('inactive_up_past', falls={('v(ls0)', 0): (3.441, 3.541)})
+case('inactive_noise_high', extra={'v(ls0)': dip(0.9, 0.75), 'v(lr1)': dip(3.45, 0.22)})
+case('inactive_noise_low', extra={'v(ls0)': dip(0.9, 0.78), 'v(lr1)': dip(3.45, 0.25)})
+case('inactive_noise_right', extra={'v(ls0)': dip(0.9, 0.78), 'v(rr0)': dip(2.75, 0.75)})
+case('inactive_noise_own_rail', extra={'v(ls0)': dip(2.45, 0.25)})
+case('inactive_noise_past', extra={'v(ls0)': dip(0.9, 0.699)})
+case('inactive_noise_low_past', extra={'v(lr1)': dip(3.45, 0.301)})
