@@ -12,7 +12,7 @@ set wn_scd      0.85
 set wp_rcd      0.60
 set wn_rcd      0.40
 set wp_drive    1.05
-set wn_hold     0.30
+set wn_hold     0.50
 set l_hold      0.40
 set wp_hi       0.50
 set wn_hi       0.15
