@@ -98,8 +98,8 @@ Carrr1 rrr1  agg   {2.5f*load}
 Vsweep sweep 0   0
 Vdn    dn    0   {vdd}
 Vdp    dp    0   0
-XVtn   dn    sweep  0    0    sg13_lv_nmos w=0.64u l=0.13u ng=1
-XVtp   dp    sweep  vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1
+XVtn   dn    sweep  0    0    sg13_lv_nmos w=0.95u l=0.13u ng=1
+XVtp   dp    sweep  vdd  vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1
 Xprobe sweep 0      sweep  0  vdd  vdd  0  st_sstfb_1
 
 * ----------------------------------------------------------------------------
@@ -183,8 +183,8 @@ Vtrip_down trip_down 0  0
 dc vsweep 0 $&trigger_supply 10m
 let trigger_idn = -i(vdn)
 let trigger_idp = i(vdp)
-meas dc trigger_vtn when trigger_idn=0.492u
-meas dc trigger_vtp_gate when trigger_idp=0.769u fall=1
+meas dc trigger_vtn when trigger_idn=0.731u
+meas dc trigger_vtp_gate when trigger_idp=0.808u fall=1
 alter vtrip_down dc = trigger_vtn
 alter vtrip_up dc = trigger_vtp_gate
 .endc
@@ -215,8 +215,8 @@ wrdata waves v(agg) v(ls0) v(ls1) v(lr0) v(lr1) v(rs0) v(rs1) v(rr0) v(rr1) v(xl
 dc vsweep 0 $&supply 1m
 let idn = -i(vdn)
 let idp = i(vdp)
-meas dc vtn when idn=0.492u
-meas dc vtp_gate when idp=0.769u fall=1
+meas dc vtn when idn=0.731u
+meas dc vtp_gate when idp=0.808u fall=1
 meas dc inv_lo_switch when v(xprobe.m0)=v(sweep)
 meas dc inv_hi_switch when v(xprobe.k0)=v(sweep)
 let vtp = v(vdd)[0] - vtp_gate

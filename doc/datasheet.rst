@@ -263,28 +263,29 @@ longer than 0.13 um. Reset (RN low) raises S0 and S1, which brings A low,
 and empties all four rails, so B rises. The reset NMOS devices must pull a
 full rail low against the next stage's hold-high, whose holder is long.
 
-The sizes of st_sstfb_1 are listed below, from cells/st_sstfb_1/sizes.tcl.
-They are the first sizing, equal to sizes.first.tcl.
+The sizes of st_sstfb_1 are listed below, from cells/st_sstfb_1/sizes.tcl,
+beside the first sizing of sizes.first.tcl. They were changed to meet the
+protocol rows of section 4.5, which gives the reasons.
 
-======================= =========== ================================================
-size                    value um    devices
-======================= =========== ================================================
-wn_eval                 0.64        XN1 XN2
-wn_foot                 0.64        XN3
-wp_pre                  0.50        XP1 XP2
-wp_keep, l_keep         0.15, 0.40  XP3 XP4
-wp_scd, wn_scd          0.50, 0.50  XP5 XP6, XN4 XN5
-wp_rcd, wn_rcd          0.64, 0.30  XP7 XP8, XN6 XN7
-wp_drive                1.00        XP9 XP10, drawn as two fingers of 0.50
-wn_hold, l_hold         0.30, 0.40  XN8 XN9 at 0.13 um long, XN10 XN11 at l_hold
-wp_hi, wn_hi            0.50, 0.15  XP11 XP12, XN12 XN13
-wn_drive                0.64        XN14 XN15
-wp_hold, l_hold         0.30, 0.40  XP13 XP14 at 0.13 um long, XP15 XP16 at l_hold
-wp_lo, wn_lo            0.15, 0.50  XP17 XP18, XN16 XN17
-wp_rst_inv, wn_rst_inv  0.30, 0.15  XP19, XN18
-wp_rst                  0.30        XP20 XP21
-wn_rst                  0.30        XN19 to XN22
-======================= =========== ================================================
+======================= =========== =========== ================================================
+size                    value um    first um    devices
+======================= =========== =========== ================================================
+wn_eval                 0.64        0.64        XN1 XN2
+wn_foot                 0.64        0.64        XN3
+wp_pre                  0.85        0.50        XP1 XP2
+wp_keep, l_keep         0.15, 0.40  0.15, 0.40  XP3 XP4
+wp_scd, wn_scd          0.65, 0.85  0.50, 0.50  XP5 XP6, XN4 XN5
+wp_rcd, wn_rcd          0.60, 0.40  0.64, 0.30  XP7 XP8, XN6 XN7
+wp_drive                1.05        1.00        XP9 XP10, drawn as two fingers of half width
+wn_hold, l_hold         0.50, 0.40  0.30, 0.40  XN8 XN9 at 0.13 um long, XN10 XN11 at l_hold
+wp_hi, wn_hi            0.50, 0.15  0.50, 0.15  XP11 XP12, XN12 XN13
+wn_drive                0.95        0.64        XN14 XN15
+wp_hold, l_hold         0.45, 0.40  0.30, 0.40  XP13 XP14 at 0.13 um long, XP15 XP16 at l_hold
+wp_lo, wn_lo            0.15, 0.50  0.15, 0.50  XP17 XP18, XN16 XN17
+wp_rst_inv, wn_rst_inv  0.30, 0.15  0.30, 0.15  XP19, XN18
+wp_rst                  0.30        0.30        XP20 XP21
+wn_rst                  0.30        0.30        XN19 to XN22
+======================= =========== =========== ================================================
 
 The layout is drawn by cells/st_sstfb_1/st_sstfb_1.tcl on the same slice
 library as the C-elements, in seven blocks from left to right: the receiver
@@ -292,7 +293,8 @@ of L0, the receiver of L1, the NAND with the B gates, the reset, the sender
 of R0, the NOR, and the sender of R1. Nets between blocks (E, S0, S1, A, B
 and RST) run on Metal2 at the heights of Metal1 tracks 2 to 5, except S1
 from receiver 1 to XP21, which runs at the height of track 7 between the L1
-and RN pins. Nets inside a block run on four Metal1 rows in the gap between
+and RN pins. The NAND's gate contacts sit on the two inner gap rows, clear
+of diffusions up to 0.96 um wide. Nets inside a block run on four Metal1 rows in the gap between
 the bands. The generator's header holds the stick diagram. The pins are
 placed as below, all on Metal1 track 7, so that abutted stages line up
 channel by channel.
@@ -493,19 +495,22 @@ widths are measured and bound nothing.
 ============ ============ ============ ============ ============ ==============
 figure       schematic tt schematic ss extracted tt extracted ss limit
 ============ ============ ============ ============ ============ ==============
-cycle_ps     361.0        568.7        643.2        1044.6       at most 1150
-latency_ps   104.2        164.3        174.5        286.5        at most 315
-energy_fj    45.4         35.6         73.8         59.4         at most 81
-fo4_ps       78.3         121.5        66.3         104.5        60 to 135
+cycle_ps     419.3        659.9        647.8        1049.4       at most 1150
+latency_ps   122.3        193.8        186.3        305.9        at most 315
+energy_fj    56.6         44.5         80.8         64.9         at most 81
+fo4_ps       78.3         121.4        66.3         104.5        60 to 135
 verdict      1            1            1            1            at least 1
-s_pulse_ps   165.0        263.5        270.8        447.5        none
-a_pulse_ps   162.6        262.2        261.8        440.3        none
+s_pulse_ps   159.7        255.0        233.1        383.8        none
+a_pulse_ps   135.3        217.2        187.7        312.6        none
 ============ ============ ============ ============ ============ ==============
 
 Three tokens give the least cycle. Four tokens congest the ring, whose
-cycle then rises to 777 ps at tt. The extracted cell is about 70% slower
-than its schematic, because its 24 um of Metal2 and Metal1 add 30.2 fF of
-wiring, 8.9 fF of it on S0. Note that the FO4 of the extracted run comes
+cycle then rises to 771 ps at tt. The extracted cell is about 55% slower
+than its schematic, because of the wiring of its 24 um of Metal2 and
+Metal1 (30.2 fF in the first sizing, 8.9 fF of it on S0). The sizes of
+section 3.4 cost 9.6% of energy at tt and 0.5% of cycle at ss against the
+first sizing (73.8 fJ and 1044.6 ps), and the energy now lies 0.2 fJ under
+its limit. Note that the FO4 of the extracted run comes
 from the kit inverter's layout and that of the schematic run from its
 netlist.
 
@@ -516,14 +521,14 @@ figure here and no limit.
 ==================== =================== ============ ============
 figure               reference           tt, FO4      ss, FO4
 ==================== =================== ============ ============
-cycle                6 transitions       9.70         10.00
-forward latency      2 transitions       2.63         2.74
-pulse width on S     3 transitions       4.08         4.28
-pulse width on A     3 transitions       3.95         4.21
+cycle                6 transitions       9.77         10.04
+forward latency      2 transitions       2.81         2.93
+pulse width on S     3 transitions       3.51         3.67
+pulse width on A     3 transitions       2.83         2.99
 ==================== =================== ============ ============
 
-Two figures were compared with a second reckoning. Channel 0 of the
-three-token ring (extracted, tt) was printed as text by bench/waveform.tcl,
+Two figures were compared with a second reckoning, on the first sizing.
+Channel 0 of the three-token ring (extracted, tt) was printed as text by bench/waveform.tcl,
 and the 19 transactions counted on it by reading the printed rows, between
 2.34 ns and 13.92 ns, give 643 ps per transaction, equal to cycle_ps. The
 period of one rail alone would read about 1930 ps. The energy was compared
@@ -590,9 +595,9 @@ reset                every rail starts full and S and A active, RN reset of the 
                      no transaction follows for 20 ns
 ==================== ============================================= ===========================================
 
-Six rows are built so far: reset, no fight, swing, hold, pulse width active
-and pulse width inactive. Never floats is not built yet and stands on
-signoff/pending.
+Every row is built and runs in ``signoff run`` at tt and ss and at both
+loads. Pulse width active fails at the greatest load and stands on
+signoff/pending with its figures.
 
 The hold and pulse-width rows take the transactions that the no-fight row
 counts, each a pulse of one rail's pull-up and the receiver's pull-down that
@@ -626,56 +631,147 @@ its pulse end. The other rows use the free-running aggressor. The next
 pull-up of a rail is that rail's own, or the end of the run when the run
 holds none.
 
+Never floats sums, at every time step from the first pull-up that turns on
+after the initial conditions, the conductance of every path from a rail to
+VDD or VSS at both of its ends: the pull-up, the pull-down, the hold-low
+and hold-high stacks and the reset devices. Each device's conductance comes
+from tables of a unit-width device of its type and length at the corner,
+swept by the gate at abs(Vds) = 10 mV, and scaled by the width in
+cells/st_sstfb_1/sizes.tcl. A stack is the series sum of its devices, each
+taken with its source at the supply, which overstates the stack a little,
+and the 100 ohm of the wire is left out. At 50 mV the tables understated
+the quiet hold-high by 15% against an AC analysis of the extracted stage,
+which 10 mV avoids. The least value is the conductance that brings a held
+rail back from the bump of one aggressor edge to within 5% of VDD in one
+cycle at the ring's limit of 1150 ps, g = C ln(bump / 0.05 VDD) / 1150 ps.
+With C = 28.8 fF and the divider's bump of 0.208 V (tt) or 0.187 V (ss)
+this is 31.2 uS at either corner. The off leakage of the devices that
+oppose a held rail, over 5% of VDD, is printed as a stretch row and is
+below 0.03 uS.
+
 The figures of the runs of 2026-12-22 (``signoff sim signoff/stlib.toml
-protocol_sstfb`` at tt and ss, on the extracted netlist) are given below.
-Margins are fractions of VDD or picoseconds, and each row's limit is a
-least margin of zero.
+protocol_sstfb`` at tt and ss, on the extracted netlist of the sizes in
+section 3.4) are given below. Margins are fractions of VDD or picoseconds,
+and the limit of each margin row is zero.
 
 ============================ ============ ============ ============ ============
 figure                       tt, least    tt, greatest ss, least    ss, greatest
 ============================ ============ ============ ============ ============
-reset margin                 -0.0342      -0.0341      -0.0339      -0.0338
-no-fight margin              -29.5 ps     -80.6 ps     -48.9 ps     -174.8 ps
-swing margin                 0.0722       0.0037       0.0743       -0.0114
-hold margin                  0.296        0.193        0.284        0.216
-pulse width active           138.8 ps     -389.7 ps    233.4 ps     -633.3 ps
-pulse width active, noise    0.241        0.058        0.229        0.021
-pulse width inactive         119.3 ps     78.7 ps      207.9 ps     145.1 ps
-pulse width inactive, noise  0.158        0.120        0.148        0.096
-aligned edge, worst offset   5.1 ps       5.2 ps       5.1 ps       5.3 ps
-Vtn, pull-down               0.386 V      0.386 V      0.375 V      0.375 V
+reset margin                 0.0167       0.0167       0.0172       0.0172
+no-fight margin              24.3 ps      13.2 ps      49.6 ps      13.5 ps
+swing margin                 0.0649       0.0067       0.0663       0.0118
+hold margin                  0.289        0.227        0.279        0.126
+pulse width active           82.6 ps      -366.5 ps    144.1 ps     -440.7 ps
+pulse width active, pull-up  92.1 ps      56.6 ps      152.1 ps     91.9 ps
+pulse width active, noise    0.240        0.061        0.228        0.012
+pulse width inactive         117.9 ps     78.6 ps      203.8 ps     126.3 ps
+pulse width inactive, noise  0.158        0.143        0.148        0.054
+never floats (min 31.2 uS)   52.9 uS      52.8 uS      35.0 uS      35.0 uS
+off leakage term             0.0022 uS    0.0022 uS    0.030 uS     0.030 uS
+aligned edge, worst offset   4.9 ps       5.1 ps       4.5 ps       4.1 ps
+Vtn, pull-down               0.380 V      0.380 V      0.367 V      0.367 V
 abs(Vtp), pull-up            0.383 V      0.383 V      0.377 V      0.377 V
 ============================ ============ ============ ============ ============
 
-The unpatched cell fails four of these, each listed on signoff/pending
-with its figure. After reset, S1 of the stage under test dips to 91.6% of
-VDD about 135 ps after RN rises and recovers through its keeper over about
-0.5 ns, at either load. Its cause is not yet shown. In every hand-over the
-sender's pull-up is still on when the receiver's pull-down turns on, by up
-to 175 ps at ss with the greatest load, so the stage fails the no-fight
-row. At ss with the greatest load, one high phase of L0 peaks at 0.939 of
-VDD. With the greatest load, the last stage's pull-down on channel R ends
-while the stage under test's end of the rail is still above 10% of VDD,
-and that end then falls through the sender's hold-low, up to 633 ps later
-at ss. The circuit is to be fixed at these causes, and the limits stay.
+The first sizing failed four rows, and each was fixed at its cause with the
+limits kept. The figures of the first sizing are listed below for
+comparison (runs of 2026-12-22, the same bench before the hold, pulse-width
+and never-floats rows were built, or with them where marked).
+
+========================== ============ ============ ============ ============
+figure, first sizing       tt, least    tt, greatest ss, least    ss, greatest
+========================== ============ ============ ============ ============
+reset margin               -0.0342      -0.0341      -0.0339      -0.0338
+no-fight margin            -29.6 ps     -80.5 ps     -48.9 ps     -174.9 ps
+swing margin               0.0723       0.0036       0.0743       -0.0114
+never floats, 10 mV tables 35.3 uS      35.3 uS      23.3 uS      23.3 uS
+========================== ============ ============ ============ ============
+
+After reset, S1 dipped to 91.6% of VDD about 135 ps after RN rose. The
+extracted netlist gave RST 1.20 fF of coupling to S1, because S1 ran from
+receiver 1 to XP21 on the Metal2 track beside RST, and S1 is held only by
+its keeper when RST falls. S1 now runs at the height of Metal1 track 7,
+0.64 um from RST, which leaves 0.51 fF, and S1 stays above 96% of VDD.
+With rst-s0 and rst-s1 moved to ground in a copy of the deck, S1 stayed at
+1.19996 V, so those two capacitances were the whole cause. A now sets the
+reset margin, through an undershoot of about 47 mV at tt.
+
+In the first sizing both hand-overs of a rail were races of equal
+transition count. Towards the receiver, the sender's pull-up is ended by
+its NOR and precharge (R, B, S) while the receiver's pull-down is started
+by its evaluation and NAND (L, S, A). Back towards the sender, the
+receiver's pull-down is ended by its own output (S, R, B, S, A) while the
+sender re-arms from the emptied rail (L, B, S). The sizes now skew both
+races. A stronger NOR pull-down (wn_rcd) and precharge (wp_pre) end the
+pull-up sooner, a wider NAND pull-down (wn_scd) ends A sooner, and a
+narrower NOR pull-up (wp_rcd) re-arms the sender later. Wider drivers
+(wp_drive, wn_drive) finish the loaded rail within the shorter pulses, and
+a wider hold-high (wp_hold) carries a rail through the hand-over, where A
+rising to its threshold weakens XP13, which set never floats at ss. A wider
+hold-low (wn_hold) keeps the low rail's noise margin at the greatest load.
+The NAND's gate contacts moved to the inner gap rows so that the NAND can
+be drawn up to 0.96 um wide.
+
+Pulse width active still fails at the greatest load, for the receiver's
+pull-down only. That pulse lasts while A is past its threshold, about 330 ps
+at ss, and is the receiver's own fixed three-transition loop, timed by its
+output rather than by the rail it discharges. At the greatest load it ends
+with the sender's end of the rail at 0.2 to 0.36 V, and the sender's
+hold-low finishes the fall up to 441 ps later. Sizes that lengthen that
+pulse or speed the pull-down (a wider NAND pull-up, wider drivers) were
+tried on the protocol bench and lost the no-fight or the swing row at the
+greatest load. The reference names the same limit of the template, a fixed
+pulse width of three transitions that bounds the load on the output
+channel ("Theory, Implementations and Applications of Single-Track
+Designs", section 1.2).
+A pulse timed by the input rail is not built.
 
 The threshold voltages were compared with the DC sweep that gives them (at
-100 nA times W/L): the NMOS current crosses its target between 0.385 and
-0.386 V and the PMOS's between gate voltages of 0.816 and 0.817 V, as
-printed. One no-fight interval was read from the printed waveform (tt,
-least load, the transaction at 2.0 ns) and gave +3.7 ps, as the reader did.
-The bump of a held low rail when the aggressor fires does not yet agree
-with the capacitive divider. It reads 0.163 V at tt and 0.165 V at ss,
-against 0.30 V for 5 fF over the 20 fF of wire and about 0.21 V with an
-estimated 8 fF of pins, and the difference is not yet explained.
+100 nA times W/L, first sizing): the NMOS current crosses its target
+between 0.385 and 0.386 V and the PMOS's between gate voltages of 0.816 and
+0.817 V, as printed. One no-fight interval was read from the printed
+waveform (first sizing, tt, least load, the transaction at 2.0 ns) and gave
++3.7 ps, as the reader did.
 
-One pulse width was read from the waveform of the same run (tt, least load,
-the first counted pull-up of L0). From the printed samples, S0 of the stage
-before passes VDD - vtp (0.8166 V) upward at 814.08 ps, and L0 at the stage
-under test passes 90% of VDD (1.08 V) at 652.56 ps, so the pulse lasts
-161.52 ps past the far end's finish. The reader gives 161.52 ps for that
-pulse. bench/waveform.tcl, at half of the highest level, shows the same
-pulse from 0.590 ns (L0 high) to 0.790 ns (S0 high again).
+One pulse width was read from the waveform of a run of the first sizing
+(tt, least load, the first counted pull-up of L0). From the printed
+samples, S0 of the stage before passes VDD - vtp (0.8166 V) upward at
+814.08 ps, and L0 at the stage under test passes 90% of VDD (1.08 V) at
+652.56 ps, so the pulse lasts 161.52 ps past the far end's finish. The
+reader gives 161.52 ps for that pulse. bench/waveform.tcl, at half of the
+highest level, shows the same pulse from 0.590 ns (L0 high) to 0.790 ns (S0
+high again).
+
+The coupled bump of a held low rail is the capacitive divider, reduced by
+the rail's holder. It was measured on the reset copy's channel from the
+first to the second stage (first sizing), quiet and held low by the
+sender's hold-low after reset. The rail carries 28.8 fF at tt, 20 fF of it
+the wire and 8.8 fF the two pins, so the divider gives 0.208 V. With the
+source of XN10 disconnected from VSS in a copy of the extracted run, the
+rail has no path to a supply and its bump is 0.201 V, within 2% of the
+divider of that netlist. In place, the hold-low's 140 uS discharges the
+rail with a time constant of 205 ps during the 125 ps ramp, and a
+first-order estimate gives 0.156 V, or 0.161 V with the hold-low's DC
+curve, against 0.163 V simulated. The pins were measured by an AC analysis
+at 1 GHz of one extracted stage at rest, with and without its extracted
+wiring capacitors. The figures of both corners are listed below.
+
+====================================== =============== ===============
+quantity                               tt              ss
+====================================== =============== ===============
+wire, to ground and to the aggressor   15 + 5 fF       15 + 5 fF
+sender pin R0, wiring + devices        1.79 + 3.16 fF  1.81 + 3.17 fF
+receiver pin L0, wiring + devices      1.64 + 2.20 fF  1.64 + 2.22 fF
+total capacitance C                    28.79 fF        28.84 fF
+divider, 5 fF / C times VDD            0.208 V         0.187 V
+bump with XN10 opened, simulated       0.201 V         0.182 V
+divider of the opened netlist          0.197 V         0.178 V
+hold-low conductance at 0 V, AC        140.4 uS        82.0 uS
+time constant C / g                    205 ps          352 ps
+first-order estimate                   0.156 V         0.158 V
+estimate with the hold-low's DC curve  0.161 V         0.164 V
+bump with the holder, simulated        0.163 V         0.166 V
+====================================== =============== ===============
 
 5 Routed block
 ==============
