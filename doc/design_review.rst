@@ -58,12 +58,13 @@ R9   cycle_ps as the period of one rail reads two   medium   cycle_ps is the mea
 A second reading of the plan and the specification brought the six cases
 below. Each was worked through the plan as it stood, and each held. None of
 the parts that they concern was built when the cases were entered. Since
-then st_sstfb_1 and the first rows of its protocol bench have been built,
-and the reset row (S1) and the no-fight row (S6) now run on it at tt, ss
-and both loads. Both fail on the unpatched cell and stand on
-signoff/pending with their figures (doc/datasheet.rst section 4.5). Each
-part not yet built has a row on signoff/pending that names the cases it
-must meet.
+then st_sstfb_1 and every row of its protocol bench have been built, and
+they run at tt, ss and both channel loads. On st_sstfb_1 the reset row (S1)
+and the no-fight row (S6) pass after the fixes that the datasheet gives in
+section 4.5. Pulse width active fails at the greatest load, the very case
+of S4 in which the receiver's pulse stops short and a holder finishes the
+edge, and it stands on signoff/pending with its figures. Each part not yet
+built has a row on signoff/pending that names the cases it must meet.
 
 ==== ============================================== ======== ============================================== ==============================================
 id   failing case                                   severity fix                                            covered by

@@ -488,4 +488,39 @@ test protocol-10.6 {an empty waveform file of the aligned copy} -body {
     figures aligned_empty
 } -returnCodes error -result {aligned copy: the waveform file is empty}
 
+# ----------------------------------------------------------------------------
+# Bench deck against the size table
+# ----------------------------------------------------------------------------
+
+# value of a size in cells/st_sstfb_1/sizes.tcl
+proc size {name} {
+    set text [read_text [file join $::root cells st_sstfb_1 sizes.tcl]]
+    if {![regexp -line "^set\\s+$name\\s+(\\S+)\\s*$" $text -> value]} {
+        error "sizes.tcl has no $name"
+    }
+    return $value
+}
+
+# width of a threshold device and the current at which the deck measures it
+proc threshold_device {device current} {
+    set text [read_text [file join $::root bench protocol_sstfb.sp]]
+    regexp -line "^$device\\s.*\\sw=(\\S+)u\\s" $text -> width
+    regexp -line "^meas dc \\S+ when $current=(\\S+)u" $text -> target
+    list $width $target
+}
+
+test protocol-11.1 {the pull-down's threshold device has the driver's width and 100 nA W/L} -body {
+    lassign [threshold_device XVtn idn] width target
+    list [expr {$width == [size wn_drive]}] [format %.3f [expr {0.1 * $width / 0.13}]] $target
+} -result [list 1 [format %.3f [expr {0.1 * [size wn_drive] / 0.13}]] [format %.3f [expr {0.1 * [size wn_drive] / 0.13}]]]
+
+test protocol-11.2 {the pull-up's threshold device has the driver's width and 100 nA W/L} -body {
+    lassign [threshold_device XVtp idp] width target
+    list [expr {$width == [size wp_drive]}] [format %.3f [expr {0.1 * $width / 0.13}]] $target
+} -result [list 1 [format %.3f [expr {0.1 * [size wp_drive] / 0.13}]] [format %.3f [expr {0.1 * [size wp_drive] / 0.13}]]]
+
+test protocol-11.3 {a size missing from the size table} -body {
+    size wn_none
+} -returnCodes error -result {sizes.tcl has no wn_none}
+
 cleanupTests
