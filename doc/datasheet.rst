@@ -841,15 +841,15 @@ and by the route check.
 ========================== ==============================================
 figure                     value
 ========================== ==============================================
-instances                  311: 66 logic (9 of them st_sstfb_1), 38
-                           st_tap_1, 207 fill and decap
+instances                  314: 66 logic (9 of them st_sstfb_1), 38
+                           st_tap_1, 210 fill and decap
 core                       61.44 x 64.26 um (3948.1 um2)
 die                        76.80 x 79.38 um (6096.4 um2)
 utilisation                0.556 (logic and taps over the core)
-wire length                1542 um
+wire length                1506 um
 detailed-route violations  0
 pins without access point  none of 204 signal pins (block/routecheck.tcl)
-run time                   5.6 s for the flow and the GDS merge
+run time                   4.7 s for the flow and the GDS merge
 ========================== ==============================================
 
 The flow writes an SDF of the block at tt from the kit's typical Liberty
@@ -872,12 +872,14 @@ COND entry, so the C-elements keep the delays of their specify blocks (tt,
 96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
 latches' set-up and hold are not judged by this test.
 
-The run of 2026-12-22 (``make gatelevel``) passed 64 bytes in order, and
-the cycle at full rate was 2.190 ns, 457 million bytes a second. The input
-stage limits the cycle. Summed from the same delays, its loop (rin
+The run of 2026-12-22 (``make gatelevel``, after the resizing of
+st_sstfb_1) passed 64 bytes in order, and the cycle at full rate was
+2.180 ns, 459 million bytes a second. The input stage limits the cycle.
+Summed from the delays of an earlier run of the same flow, which simulated
+2.190 ns, its loop (rin
 rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1 and the
 buffer to ain, then rin falling through st_ac2_1, the AND gate, st_c2_1 and
-the buffer) comes to 2.161 ns with the wires, within 2% of the simulation.
+the buffer) comes to 2.161 ns with the wires, within 2% of that run.
 0.72 ns of it is the delay line, which is the margin given to the sender's
 data.
 
@@ -887,8 +889,8 @@ data.
 The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``, signoff
 1.6c) judged the five cells, the ring bench and the routed block. Its
 checks and their outcomes are given below. The failing items (the Liberty
-of st_sstfb_1 and three protocol rows) stand on signoff/pending, so the
-verdict in CI is SIGNOFF OPEN.
+of st_sstfb_1 and the protocol row pulse width active at the greatest load)
+stand on signoff/pending, so the verdict in CI is SIGNOFF OPEN.
 
 ========= ======== ============================================================
 check     items    outcome
@@ -902,7 +904,8 @@ original  3 of 3   pass, the cells with devices
 logic     10 of 10 pass, both C-elements at tt and ss, st_sstfb_1 by its ring
 liberty   30 of 32 open, st_sstfb_1 has no Liberty yet at tt and ss
 arcs      62 of 62 pass, both C-elements at tt and ss
-spec      5 of 8   ring rows pass; protocol rows reset, no fight and swing open
+spec      13 of 14 ring rows pass; every protocol row passes but pulse width
+                   active, open at the greatest load
 rebuilt   8 of 8   pass, committed LEF, Liberty and Verilog equal the build
 routed    7 of 7   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass
