@@ -702,7 +702,9 @@ its NOR and precharge (R, B, S) while the receiver's pull-down is started
 by its evaluation and NAND (L, S, A). Back towards the sender, the
 receiver's pull-down is ended by its own output (S, R, B, S, A) while the
 sender re-arms from the emptied rail (L, B, S). The sizes now skew both
-races. A stronger NOR pull-down (wn_rcd) and precharge (wp_pre) end the
+races. They were chosen by runs of the protocol bench on copies of the
+extracted netlist with the widths scaled, and then drawn, extracted and
+run again for the figures above. A stronger NOR pull-down (wn_rcd) and precharge (wp_pre) end the
 pull-up sooner, a wider NAND pull-down (wn_scd) ends A sooner, and a
 narrower NOR pull-up (wp_rcd) re-arms the sender later. Wider drivers
 (wp_drive, wn_drive) finish the loaded rail within the shorter pulses, and
@@ -719,8 +721,9 @@ output rather than by the rail it discharges. At the greatest load it ends
 with the sender's end of the rail at 0.2 to 0.36 V, and the sender's
 hold-low finishes the fall up to 441 ps later. Sizes that lengthen that
 pulse or speed the pull-down (a wider NAND pull-up, wider drivers) were
-tried on the protocol bench and lost the no-fight or the swing row at the
-greatest load. The reference names the same limit of the template, a fixed
+tried on the protocol bench, with the widths scaled in a copy of the
+extracted netlist, and lost the no-fight or the swing row at the greatest
+load. The reference names the same limit of the template, a fixed
 pulse width of three transitions that bounds the load on the output
 channel ("Theory, Implementations and Applications of Single-Track
 Designs", section 1.2).
