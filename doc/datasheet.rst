@@ -729,10 +729,11 @@ channel ("Theory, Implementations and Applications of Single-Track
 Designs", section 1.2).
 A pulse timed by the input rail is not built.
 
-The threshold voltages were compared with the DC sweep that gives them (at
-100 nA times W/L, first sizing): the NMOS current crosses its target
-between 0.385 and 0.386 V and the PMOS's between gate voltages of 0.816 and
-0.817 V, as printed. One no-fight interval was read from the printed
+The threshold voltages were compared with the rows of the DC sweep that
+gives them (at 100 nA times W/L, tt, least load, the sizes of section 3.4).
+The NMOS current crosses its target between gate voltages of 0.379 and
+0.380 V and the PMOS's between 0.816 and 0.817 V, which agree with the
+printed 0.380 V and 1.2 V - 0.383 V. One no-fight interval was read from the printed
 waveform (first sizing, tt, least load, the transaction at 2.0 ns) and gave
 +3.7 ps, as the reader did.
 
