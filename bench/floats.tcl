@@ -253,22 +253,9 @@ proc floats::main {arguments} {
         return 2
     }
     lassign $arguments log_path gates_path tables_path sizes_path
-    if {[catch {
-        set texts {}
-        foreach path [list $log_path $gates_path $tables_path] {
-            set channel [open $path r]
-            lappend texts [read $channel]
-            close $channel
-        }
-        set figures [figures {*}$texts $sizes_path]
-    } message]} {
-        puts stderr "floats.tcl: $log_path: $message"
-        return 1
-    }
-    foreach {name value} $figures {
-        puts [format "%-20s = %.6g" $name $value]
-    }
-    return 0
+    benchlog::report floats.tcl [list $log_path $gates_path $tables_path] [list apply {
+        {sizes log gates tables} {floats::figures $log $gates $tables $sizes}
+    } $sizes_path]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

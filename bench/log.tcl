@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval benchlog {
-    namespace export lines value number
+    namespace export lines value number report
 }
 
 # every "name = value" line and every failed measure of a log; returns a dict
@@ -46,4 +46,27 @@ proc benchlog::number {found name} {
         error "the measure $name failed"
     }
     return $value
+}
+
+# a bench script's command line: reads the files of paths, passes their texts
+# to command and prints the figures it returns as name = value lines; an
+# error goes to stderr under the script's name and the first path, and
+# returns 1
+proc benchlog::report {script paths command} {
+    if {[catch {
+        set texts {}
+        foreach path $paths {
+            set channel [open $path r]
+            lappend texts [read $channel]
+            close $channel
+        }
+        set figures [{*}$command {*}$texts]
+    } message]} {
+        puts stderr "$script: [lindex $paths 0]: $message"
+        return 1
+    }
+    foreach {name value} $figures {
+        puts [format "%-20s = %.6g" $name $value]
+    }
+    return 0
 }

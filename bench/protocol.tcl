@@ -138,11 +138,11 @@ proc protocol::intervals {times values level side} {
 # No fight
 # ----------------------------------------------------------------------------
 
-# least margins in seconds of one channel over its first count transactions:
-# release is the sender's pull-up off before the receiver's pull-down on,
-# return the pull-down off before the sender's next pull-up on; returns
-# {release return}
-proc protocol::fight {times up0 up1 down supply vtn vtp count} {
+# the on intervals of a channel's drivers: the pull-ups of rails 0 and 1 as
+# {on off value} sorted by their start, one on at the first sample starting
+# at -Inf, and the pull-downs that start within the run as {on off}; returns
+# {ups downs}
+proc protocol::drives {times up0 up1 down supply vtn vtp} {
     set ups {}
     foreach value {0 1} gate [list $up0 $up1] {
         foreach interval [intervals $times $gate [expr {$supply - $vtp}] below] {
@@ -154,6 +154,15 @@ proc protocol::fight {times up0 up1 down supply vtn vtp count} {
         set up
     }]]
     set downs [lsearch -all -inline -not -index 0 -exact [intervals $times $down $vtn above] {}]
+    list $ups $downs
+}
+
+# least margins in seconds of one channel over its first count transactions:
+# release is the sender's pull-up off before the receiver's pull-down on,
+# return the pull-down off before the sender's next pull-up on; returns
+# {release return}
+proc protocol::fight {times up0 up1 down supply vtn vtp count} {
+    lassign [drives $times $up0 $up1 $down $supply $vtn $vtp] ups downs
 
     set release Inf
     set return Inf
@@ -365,17 +374,7 @@ proc protocol::crossing {times values start stop level side} {
 # value, the pull-up's on and off, the pull-down's on and off, and the next
 # pull-up of the same rail ({} when the run holds none)
 proc protocol::transactions {times up0 up1 down supply vtn vtp count} {
-    set ups {}
-    foreach value {0 1} gate [list $up0 $up1] {
-        foreach interval [intervals $times $gate [expr {$supply - $vtp}] below] {
-            lappend ups [list {*}$interval $value]
-        }
-    }
-    set ups [lsort -real -index 0 [lmap up $ups {
-        if {[lindex $up 0] eq ""} { lset up 0 -Inf }
-        set up
-    }]]
-    set downs [lsearch -all -inline -not -index 0 -exact [intervals $times $down $vtn above] {}]
+    lassign [drives $times $up0 $up1 $down $supply $vtn $vtp] ups downs
 
     set result {}
     foreach interval $downs {
@@ -734,23 +733,7 @@ proc protocol::main {arguments} {
         puts stderr "usage: tclsh bench/protocol.tcl RUN_LOG WAVES ALIGNED"
         return 2
     }
-    lassign $arguments log_path wave_path aligned_path
-    if {[catch {
-        set texts {}
-        foreach path [list $log_path $wave_path $aligned_path] {
-            set channel [open $path r]
-            lappend texts [read $channel]
-            close $channel
-        }
-        set figures [figures {*}$texts]
-    } message]} {
-        puts stderr "protocol.tcl: $log_path: $message"
-        return 1
-    }
-    foreach {name value} $figures {
-        puts [format "%-20s = %.6g" $name $value]
-    }
-    return 0
+    benchlog::report protocol.tcl $arguments protocol::figures
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -141,20 +141,7 @@ proc ring::main {arguments} {
         puts stderr "usage: tclsh bench/ring.tcl RUN_LOG"
         return 2
     }
-    set path [lindex $arguments 0]
-    if {[catch {
-        set channel [open $path r]
-        set log [read $channel]
-        close $channel
-        set figures [figures $log]
-    } message]} {
-        puts stderr "ring.tcl: $path: $message"
-        return 1
-    }
-    foreach {name value} $figures {
-        puts [format "%-20s = %.6g" $name $value]
-    }
-    return 0
+    benchlog::report ring.tcl $arguments ring::figures
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
