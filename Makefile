@@ -14,6 +14,25 @@ PYTHON_EXE ?= python3
 export KIT
 SHELL := /bin/bash
 
+# ----------------------------------------------------------------------------
+# Kit and cells
+# ----------------------------------------------------------------------------
+
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+  ifneq ($(KIT),ihp-sg13g2)
+    $(error make: kit '$(KIT)' is not supported; the library is drawn for ihp-sg13g2 only)
+  endif
+  ifeq ($(strip $(PDK_ROOT)),)
+    $(error make: PDK_ROOT is not set; it must name the folder that holds $(KIT))
+  endif
+  ifeq ($(wildcard $(PDK_ROOT)/$(KIT)),)
+    $(error make: PDK_ROOT ($(PDK_ROOT)) does not hold $(KIT))
+  endif
+endif
+
+# a target of a cell outside CELLS stops here instead of looking for its sources
+known = $(if $(filter $(1),$(CELLS)),,$(error make: cell '$(1)' is unknown; the cells are $(CELLS)))
+
 # the pin check sits in tech/ but draws nothing, so it rebuilds no layout
 LIBRARY := $(filter-out tech/pincheck.tcl,$(wildcard tech/*.tcl)) $(wildcard magic/*.tcl)
 CHAR    := $(wildcard char/*.tcl)
@@ -40,17 +59,17 @@ all: $(SCHEMATICS) $(LAYOUTS) $(LIBS) $(VERILOG)
 # Build
 # ----------------------------------------------------------------------------
 
-build/schematic/%.spice: cells/$$*/$$*.spice cells/$$*/sizes.tcl tech/schematic.tcl tech/sizes.tcl
+build/schematic/%.spice: $$(call known,$$*) cells/$$*/$$*.spice cells/$$*/sizes.tcl tech/schematic.tcl tech/sizes.tcl
 	$(TCLSH) tech/schematic.tcl $< cells/$*/sizes.tcl $@
 
 # Magic writes GDS, .mag and LEF together; the LEF and .mag follow the GDS
-build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/sizes.tcl $(LIBRARY)
+build/gds/%.gds: $$(call known,$$*) cells/$$*/$$*.tcl cells/$$*/sizes.tcl $(LIBRARY)
 	$(TCLSH) magic/generate.tcl $*
 
 build/lef/%.lef build/mag/%.mag: build/gds/%.gds ;
 
 # the netlist that characterisation and sign-off both simulate
-build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/stlib.toml
+build/extracted/%.spice: $$(call known,$$*) build/gds/%.gds build/schematic/%.spice signoff/stlib.toml
 	$(SIGNOFF) extract signoff/stlib.toml $*
 
 # one characteriser run writes every corner's library
@@ -116,8 +135,15 @@ rebuild:
 	rm -rf build/schematic build/gds build/mag build/lef build/tmp build/extracted build/char build/lib build/verilog build/block
 	$(MAKE) all
 
+# signoff prints nothing while its benches run, so say first what it judges
+SIGNOFF_OUT := build/signoff.out
+
 signoff:
-	$(SIGNOFF) run signoff/stlib.toml
+	@mkdir -p build
+	@echo "signoff: signoff run signoff/stlib.toml judges the cells $(CELLS)"
+	@echo "signoff: drawn checks, logic, Liberty and arcs, the ring and protocol benches at tt and ss, the routed block and the planted faults"
+	@echo "signoff: the benches take minutes with no output; each tool's script and log are kept in build/signoff/stlib/"
+	$(SIGNOFF) run signoff/stlib.toml 2>&1 | tee $(SIGNOFF_OUT); exit $${PIPESTATUS[0]}
 
 # each step prints its time; a failing step stops the check with its status
 define timed
@@ -135,6 +161,7 @@ check:
 	$(call timed,routecheck,$(MAKE) --no-print-directory routecheck)
 	$(call timed,gatelevel,$(MAKE) --no-print-directory gatelevel)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@grep '^SIGNOFF ' $(SIGNOFF_OUT) | tail -n 1
 
 clean:
 	rm -rf build

@@ -419,10 +419,7 @@ and expects its timing to run from that pin, and a C-element has no such
 pin, because both inputs are at once data and enable. The statetable leaves
 every arc combinational under its ``when``, which is what a C-element does.
 Yosys is the one reader that refuses it, and only when it is asked to build
-a model of the cell, so the C-elements are black boxes to Yosys and stand on
-signoff/pending as a tool row. Neither Yosys frontend reads the
-user-defined primitives of verilog/st_cells.v either, so a design is
-synthesised with the C-elements instantiated explicitly in its Verilog.
+a model of the cell. Section 7 gives the limitation that follows.
 
 4.3 Figures
 -----------
@@ -920,3 +917,16 @@ The density and antenna rules are not run on single cells, and the routed
 block's timing, antennas and density are not checked by sign-off.
 signoff/pending still lists the cells, benches, studies and faults of the
 library not yet built, so no release is cut.
+
+7 Limitations
+=============
+
+Yosys 0.69 reads the Liberty of the C-elements only with ``read_liberty
+-lib``, as black boxes. Without ``-lib`` it stops at "Missing function on
+output IQ", because it builds no model from a statetable, which Liberty
+allows. The flow never reads Liberty with Yosys, and OpenSTA reads the
+statetable without a warning, so the library keeps that form. Tests
+liberty-2.1 and liberty-2.2 of tests/liberty.test run both reads on every
+test run and fail when either answer changes. Neither Yosys frontend reads
+the user-defined primitives of verilog/st_cells.v either, so a design is
+synthesised with the C-elements instantiated explicitly in its Verilog.

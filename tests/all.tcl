@@ -28,20 +28,45 @@ proc read_misses {path} {
 # Source the file in its own interpreter and return {name outcome} pairs.
 # The test command is wrapped so that every test reports its own outcome,
 # because tcltest keeps only totals.
-proc run_file {path} {
+proc run_file {path misses} {
     set child [interp create]
     $child hide exit
     $child eval [list set ::argv {}]
     $child eval [list set ::results {}]
     $child eval [list set ::testdir [file dirname $path]]
+    $child eval [list set ::misses $misses]
     $child eval {
         package require tcltest 2
         ::tcltest::configure -testdir $::testdir
         rename ::tcltest::test ::tcltest::OriginalTest
+
+        # A listed miss prints its failure under a line that names it as
+        # listed, so the dump is not read as a failure of the run.
+        proc ::tcltest::listed {name args} {
+            set saved [::tcltest::outputChannel]
+            close [file tempfile path]
+            ::tcltest::outputChannel $path
+            set code [catch {uplevel 2 [list ::tcltest::OriginalTest $name {*}$args]} result options]
+            ::tcltest::outputChannel $saved
+            set channel [open $path r]
+            set dump [read $channel]
+            close $channel
+            file delete $path
+            if {$dump ne ""} {
+                puts $saved "==== listed miss $name, which does not fail the run: [dict get $::misses $name]"
+                puts -nonewline $saved $dump
+            }
+            return -options $options $result
+        }
+
         proc ::tcltest::test {name args} {
             variable numTests
             set before [list $numTests(Passed) $numTests(Failed) $numTests(Skipped)]
-            set code [catch {uplevel 1 [list ::tcltest::OriginalTest $name {*}$args]} result options]
+            if {[dict exists $::misses $name]} {
+                set code [catch {::tcltest::listed $name {*}$args} result options]
+            } else {
+                set code [catch {uplevel 1 [list ::tcltest::OriginalTest $name {*}$args]} result options]
+            }
             lassign $before passed failed skipped
             if {$numTests(Failed) > $failed} {
                 lappend ::results [list $name failed]
@@ -121,7 +146,7 @@ if {![llength $files]} {
 }
 
 foreach path $files {
-    foreach result [run_file $path] {
+    foreach result [run_file $path $misses] {
         lassign $result name outcome
         if {$outcome eq "passed"} {
             incr passed

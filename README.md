@@ -6,30 +6,32 @@ The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_tap_1 and st_fill_1
 
 ## Use
 
-On a fresh machine with the kit under `PDK_ROOT` (default /opt/pdk), two commands set everything up, `make` builds the library and `make check` runs the tests and the sign-off.
+On a fresh machine with the kit under `PDK_ROOT`, two commands set everything up, `make` builds the library and `make check` runs the tests and the sign-off.
 
 ```
-export PDK_ROOT=/opt/pdk
+export PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3
 bash .ci/install
 make
 make check
 ```
 
+Two variables are read from the environment. `PDK_ROOT` names the folder that holds `ihp-sg13g2`, and every target but `clean` stops with a message when it is unset or does not hold the kit. `PYTHON_EXE` names a Python that has KLayout's `klayout.db` module, which merges the block's GDS; it falls back to `python3`, and `.ci/install` stops with a message when that Python lacks the module. `KIT` may be left unset; any value but `ihp-sg13g2` is refused by every entry point.
+
 | command | does |
 |---|---|
-| `bash .ci/install` | installs the packages that the machine lacks (apt) and checks for signoff and the kit |
-| `make` | builds every view of the listed cells into build/: filled schematics, GDS, .mag, LEF, extracted netlists, Liberty at tt and ss, and the Verilog with specify delays |
+| `bash .ci/install` | installs the Debian packages that the machine lacks and checks for signoff, OpenROAD, OpenSTA, the klayout module and the kit |
+| `make` | builds into build/: filled schematics, GDS, .mag and LEF of every listed cell, extracted netlists of the two C-elements (the ones characterised), Liberty at tt and ss, and the Verilog with specify delays |
 | `make block` | generates, places and routes the FIFO block in build/block/fifo_bd: routed.odb, DEF, Verilog, SDF and a merged GDS |
 | `make routecheck` | reads the block's detailed-route violations and pin access |
 | `make gatelevel` | runs the routed FIFO in Icarus with 64 bytes and checks them in order |
-| `make check` | runs the unit tests, rebuilds everything from source, runs the pin check, builds and checks the block and runs `signoff run signoff/stlib.toml` whole |
+| `make check` | runs the unit tests, rebuilds everything from source, runs the pin check, builds and checks the block and runs `signoff run signoff/stlib.toml` whole; its last line is signoff's verdict |
 | `make views` | copies the built LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/ |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk` by default in CI). `bash .ci/run` is what CI runs: the set-up, then `make check`, then the pending list.
+signoff extracts the other cells itself when it judges them (`signoff extract signoff/stlib.toml NAME` writes one to build/extracted). Before signoff starts, `make check` prints what it will judge. Its benches then run for several minutes without output, and each tool's script and log are kept in build/signoff/stlib/. `bash .ci/run` is what CI runs: the set-up, then `make check`, then the pending list and the total time, and last the verdict.
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice, KLayout with its Python module, OpenROAD, OpenSTA, Yosys, Icarus Verilog, Tcl 8.6, GNU make and the machine's `signoff` command. `signoff` is the project's sign-off: its last line is the verdict, and only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending. signoff/pending also lists every cell, bench, study and fault of the library not yet built, and no release is cut while it holds a row.
+The project needs Magic, Netgen, ngspice, KLayout with its Python module, OpenROAD, OpenSTA, Yosys, Icarus Verilog, Tcl 8.6, GNU make and the machine's `signoff` command. `signoff` is the project's sign-off: its last line is the verdict, and only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, and CI passes with it. signoff/pending also lists every cell, bench, study and fault of the library not yet built, and no release is cut while it holds a row.
 
 ## Layout of the repository
 
