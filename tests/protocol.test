@@ -231,6 +231,58 @@ test protocol-4.3 {a run that ends inside the reset window} -body {
     figures window_long
 } -returnCodes error -result {the run ends at 5e-09 s, before the reset window ends at 6e-09 s}
 
+test protocol-4.4 {exactly the stated count of transactions, the last one on each channel counted} -body {
+    rounded count_exact {fight_ps l_return_ps r_return_ps}
+} -result {fight_ps 110.0000 l_return_ps 110.0000 r_return_ps 110.0000}
+
+test protocol-4.5 {one transaction fewer than the stated count} -body {
+    figures count_short
+} -returnCodes error -result {channel L: 3 transactions, fewer than 4}
+
+test protocol-4.6 {a count of 6.5} -body {
+    figures count_fraction
+} -returnCodes error -result {transactions is 6.5, not a whole number}
+
+test protocol-4.7 {a pull-up that never turns off} -body {
+    figures up_never_off
+} -returnCodes error -result {channel L: the pull-up before 2.75e-09 s never turns off}
+
+test protocol-4.8 {a pull-down that never turns off} -body {
+    figures down_never_off
+} -returnCodes error -result {channel L: the pull-down that starts at 2.75e-09 s never turns off}
+
+test protocol-4.9 {a rail with no high phase} -body {
+    figures no_high
+} -returnCodes error -result {v(ls0): the rail holds no high phase}
+
+test protocol-4.10 {vtn = 0} -body {
+    figures vtn_zero
+} -returnCodes error -result {vtn is 0.0, not above zero}
+
+test protocol-4.11 {a reset release before the run starts} -body {
+    figures release_before
+} -returnCodes error -result {the reset release at -1e-09 s comes before the run starts at 0 s}
+
+test protocol-4.12 {a reset release after the run ends} -body {
+    figures release_after
+} -returnCodes error -result {the run ends at 5e-09 s, before the reset window ends at 1e-08 s}
+
+test protocol-4.13 {a reset window between two samples} -body {
+    figures window_between
+} -returnCodes error -result {no sample lies in the reset window from 1.15e-09 s to 1.151e-09 s}
+
+test protocol-4.14 {a time before the first sample} -body {
+    protocol::span {0 1e-9 2e-9} {0 1 0} -1e-10 1e-9
+} -returnCodes error -result {-1e-10 s lies outside the run}
+
+test protocol-4.15 {a time after the last sample} -body {
+    protocol::span {0 1e-9 2e-9} {0 1 0} 1e-9 2.1e-9
+} -returnCodes error -result {2.1e-09 s lies outside the run}
+
+test protocol-4.16 {a window at both ends of the run} -body {
+    protocol::span {0 1e-9 2e-9} {0 1 0.5} 0 2e-9
+} -result {0 1}
+
 # ----------------------------------------------------------------------------
 # Outputs that can't be read
 # ----------------------------------------------------------------------------
@@ -270,6 +322,14 @@ test protocol-5.8 {a short row} -body {
 test protocol-5.9 {time that goes back} -body {
     figures time_back
 } -returnCodes error -result {time goes back at line 47 of the waveform file}
+
+test protocol-5.10 {a waveform file with one sample} -body {
+    figures one_sample
+} -returnCodes error -result {the waveform file holds fewer than two samples}
+
+test protocol-5.11 {a sample too large for a double} -body {
+    figures overflow
+} -returnCodes error -result {line 38 of the waveform file holds '1e999', not a finite number}
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -487,6 +547,10 @@ test protocol-10.5 {a garbled sample of the aligned copy} -body {
 test protocol-10.6 {an empty waveform file of the aligned copy} -body {
     figures aligned_empty
 } -returnCodes error -result {aligned copy: the waveform file is empty}
+
+test protocol-10.7 {an aligned copy with one sample} -body {
+    figures aligned_one_sample
+} -returnCodes error -result {aligned copy: the waveform file holds fewer than two samples}
 
 # ----------------------------------------------------------------------------
 # Bench deck against the size table

@@ -10,8 +10,12 @@ out = os.path.dirname(os.path.abspath(__file__))
 E = 0.1  # edge, ns
 
 def pulse(low_start, high_start, base, peak):
-    """base level, moving to peak at low_start (edge E), back at high_start"""
-    return [(low_start, base), (low_start + E, peak), (high_start, peak), (high_start + E, base)]
+    """base level, moving to peak at low_start (edge E), back at high_start,
+    or held at peak to the end when high_start is None"""
+    points = [(low_start, base), (low_start + E, peak)]
+    if high_start is not None:
+        points += [(high_start, peak), (high_start + E, base)]
+    return points
 
 def pwl(points, initial, t):
     v = initial
@@ -33,12 +37,14 @@ def moving(a, b, pts):
 # up gates: 1 idle, low during pull-up. crossing 0.7 on the way up at rise_start + 0.07
 # down gate: 0 idle, high during pull-down. crossing 0.3 at rise_start + 0.03, on fall at fall_start + 0.07
 def channel(transactions, up_on_at_start=None):
-    """transactions: list of (value, up_fall, up_rise, down_rise, down_fall)"""
+    """transactions: list of (value, up_fall, up_rise, down_rise, down_fall);
+    ur or df None holds that driver on to the end, dr None leaves it out"""
     up = {0: [], 1: []}
     down = []
     for value, uf, ur, dr, df in transactions:
         up[value] += pulse(uf, ur, 1.0, 0.0)
-        down += pulse(dr, df, 0.0, 1.0)
+        if dr is not None:
+            down += pulse(dr, df, 0.0, 1.0)
     init = {0: 1.0, 1: 1.0}
     if up_on_at_start is not None:
         value, rise = up_on_at_start
@@ -78,8 +84,10 @@ def case(name, log=None, l=base_l, r=base_r, r_start=(0, 0.2), reset=None, drop=
                         level = peaks.get((node, index), 1.0)
                         floor = floors.get((node, index), 0.0)
                         rise = rises.get((node, index), (uf + 0.05, uf + 0.15))
-                        fall = falls.get((node, index), (dr + 0.05, dr + 0.15))
-                        pts += [(rise[0], 0.0), (rise[1], level), (fall[0], level), (fall[1], floor)]
+                        pts += [(rise[0], 0.0), (rise[1], level)]
+                        if dr is not None:
+                            fall = falls.get((node, index), (dr + 0.05, dr + 0.15))
+                            pts += [(fall[0], level), (fall[1], floor)]
                     pts += extra.get(node, [])
                     signals[node] = (pts, 0.0)
         # aggressor: rises at 2.0, falls at 3.5
@@ -286,3 +294,26 @@ case('inactive_noise_right', extra={'v(ls0)': dip(0.9, 0.78), 'v(rr0)': dip(2.75
 case('inactive_noise_own_rail', extra={'v(ls0)': dip(2.45, 0.25)})
 case('inactive_noise_past', extra={'v(ls0)': dip(0.9, 0.699)})
 case('inactive_noise_low_past', extra={'v(lr1)': dip(3.45, 0.301)})
+
+# transaction count: each channel ends with a pull-up that no pull-down
+# follows, so exactly three transactions complete on L and on R
+tails_l = base_l + [(1, 4.75, None, None, None)]
+tails_r = base_r + [(0, 5.05, None, None, None)]
+case('count_exact', log=base_log.replace('transactions = 2', 'transactions = 3'), l=tails_l, r=tails_r)
+case('count_short', log=base_log.replace('transactions = 2', 'transactions = 4'), l=tails_l, r=tails_r)
+case('count_fraction', log=base_log.replace('transactions = 2', 'transactions = 6.5'))
+
+# drivers that never turn off, a rail that never rises
+case('up_never_off', l=with_l(1, (1, 2.0, None, 2.72, 3.1)))
+case('down_never_off', l=base_l[:1] + [(1, 2.0, 2.5, 2.72, None)])
+case('no_high', peaks={('v(ls0)', 0): 0.0, ('v(ls0)', 2): 0.0})
+
+# thresholds, reset window and samples
+case('vtn_zero', log=base_log.replace('vtn                 =  3.000000e-01', 'vtn                 =  0.000000e+00'))
+case('release_before', log=base_log.replace('reset_release = 1e-9', 'reset_release = -1e-9'))
+case('release_after', log=base_log.replace('reset_release = 1e-9', 'reset_release = 6e-9'))
+case('window_between', log=base_log.replace('reset_release = 1e-9', 'reset_release = 1.15e-9')
+     .replace('reset_window = 4e-9', 'reset_window = 1e-12'))
+case('one_sample', edit=lambda s: '\n'.join(s.split('\n')[:2]) + '\n')
+case('aligned_one_sample', aligned={'edit': lambda s: '\n'.join(s.split('\n')[:2]) + '\n'})
+case('overflow', edit=lambda s: s.replace('\n 2.500000e-09  1 ', '\n 2.500000e-09  1e999', 1))
