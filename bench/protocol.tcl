@@ -62,8 +62,12 @@ proc protocol::waves {text {scale time}} {
         if {[llength $values] != $columns} {
             error "line $number of the waveform file holds [llength $values] values, not $columns"
         }
+
+        # A decimal that overflows a double reads as Inf, so the value is
+        # checked after conversion as well as by its form.
         foreach value $values {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
+                    || abs(double($value)) == Inf} {
                 error "line $number of the waveform file holds '$value', not a finite number"
             }
         }
@@ -160,7 +164,8 @@ proc protocol::drives {times up0 up1 down supply vtn vtp} {
 # least margins in seconds of one channel over its first count transactions:
 # release is the sender's pull-up off before the receiver's pull-down on,
 # return the pull-down off before the sender's next pull-up on; returns
-# {release return}
+# {release return last}, where last is the time the last counted pull-down
+# turns off
 proc protocol::fight {times up0 up1 down supply vtn vtp count} {
     lassign [drives $times $up0 $up1 $down $supply $vtn $vtp] ups downs
 
@@ -608,6 +613,9 @@ proc protocol::reset {waves supply switch release window} {
     set times [vector $waves time]
     set quiet [quiet [vector $waves v(agg)]]
     set stop [expr {$release + $window}]
+    if {$release < [lindex $times 0]} {
+        error "the reset release at [format %.6g $release] s comes before the run starts at [format %.6g [lindex $times 0]] s"
+    }
     if {[lindex $times end] < $stop * (1 - 1e-9)} {
         error "the run ends at [format %.6g [lindex $times end]] s, before the reset window ends at [format %.6g $stop] s"
     }
@@ -618,6 +626,9 @@ proc protocol::reset {waves supply switch release window} {
             lappend inside $index
         }
         incr index
+    }
+    if {![llength $inside]} {
+        error "no sample lies in the reset window from [format %.6g $release] s to [format %.6g $stop] s"
     }
     set quiet_inside [lmap index $quiet {
         if {$index ni $inside} continue
