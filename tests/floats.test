@@ -247,6 +247,14 @@ test floats-4.16 {long table devices that differ from l_hold} -body {
     figures base sizes_long
 } -returnCodes error -result {the long table devices are 0.4 um long, not l_hold = 0.5 um}
 
+test floats-4.17 {vtp = 0} -body {
+    figures vtp_zero
+} -returnCodes error -result {vtp is 0.0, not above zero}
+
+test floats-4.18 {a negative supply} -body {
+    figures negative_supply
+} -returnCodes error -result {supply is -1.0, not above zero}
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------

@@ -231,3 +231,7 @@ case('negative_table', tables=tables_text(edit=lambda s: s.replace('0.0001  ', '
 case('time_tables', tables=tables_text(scale='time'))
 case('no_table_long', log=BASE_LOG.replace('table_long = 0.4\n', ''))
 case('garbled_log', log=BASE_LOG.replace('table_long = 0.4', 'table_long = 0.4O'))
+
+# thresholds and supply
+case('vtp_zero', log=BASE_LOG.replace('vtp = 0.3', 'vtp = 0'))
+case('negative_supply', log=BASE_LOG.replace('supply = 1', 'supply = -1'))
