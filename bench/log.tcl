@@ -33,7 +33,11 @@ proc benchlog::value {found name} {
     if {$value eq "failed"} {
         return failed
     }
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+
+    # A decimal that overflows a double reads as Inf, so the value is
+    # checked after conversion as well as by its form.
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
+            || abs(double($value)) == Inf} {
         error "$name holds '$value', not a finite number"
     }
     return [expr {double($value)}]
@@ -50,8 +54,8 @@ proc benchlog::number {found name} {
 
 # a bench script's command line: reads the files of paths, passes their texts
 # to command and prints the figures it returns as name = value lines; an
-# error goes to stderr under the script's name and the first path, and
-# returns 1
+# error, or a figure that is not a finite number, goes to stderr under the
+# script's name and the first path, prints no figure and returns 1
 proc benchlog::report {script paths command} {
     if {[catch {
         set texts {}
@@ -61,6 +65,14 @@ proc benchlog::report {script paths command} {
             close $channel
         }
         set figures [{*}$command {*}$texts]
+
+        # An infinite least margin would read as a pass, so it is refused.
+        foreach {name value} $figures {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite]
+                    || !$finite} {
+                error "the figure $name is '$value', not a finite number"
+            }
+        }
     } message]} {
         puts stderr "$script: [lindex $paths 0]: $message"
         return 1

@@ -114,15 +114,19 @@ test log-3.4 {a negative infinite figure prints nothing and returns 1} -body {
     benchlog::report bench.tcl [list $log] [fixed margin -Inf]
 } -output {} -errorOutput "bench.tcl: $log: the figure margin is '-Inf', not a finite number\n" -result 1
 
-test log-3.5 {a figure that is not a number prints nothing and returns 1} -body {
+test log-3.5 {a figure that is not a number at all, NaN} -body {
+    benchlog::report bench.tcl [list $log] [fixed margin NaN]
+} -output {} -errorOutput "bench.tcl: $log: the figure margin is 'NaN', not a finite number\n" -result 1
+
+test log-3.6 {a figure that is not a number prints nothing and returns 1} -body {
     benchlog::report bench.tcl [list $log] [fixed margin 0.05 verdict pass]
 } -output {} -errorOutput "bench.tcl: $log: the figure verdict is 'pass', not a finite number\n" -result 1
 
-test log-3.6 {an error of the command prints nothing and returns 1} -body {
+test log-3.7 {an error of the command prints nothing and returns 1} -body {
     benchlog::report bench.tcl [list $log] [list apply {{text} {error "the log holds no line for vtn"}}]
 } -output {} -errorOutput "bench.tcl: $log: the log holds no line for vtn\n" -result 1
 
-test log-3.7 {a missing file} -body {
+test log-3.8 {a missing file} -body {
     benchlog::report bench.tcl [list [file join $root tests cases protocol absent_log.out]] [fixed margin 0.05]
 } -output {} -errorOutput "*absent_log.out: couldn't open *" -match glob -result 1
 
