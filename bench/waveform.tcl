@@ -2,76 +2,115 @@
 # waveform.tcl      text waveform of one ring's channel 0
 # ----------------------------------------------------------------------------
 
-proc usage {} {
-    puts stderr "usage: tclsh bench/waveform.tcl CHANNELS RING \[STEP_PS \[START_NS \[STOP_NS\]\]\]"
-    puts stderr "CHANNELS is the file that bench/ring_sstfb.sp writes into its run folder."
-    exit 2
+# waveform reader of the protocol rows
+source [file join [file dirname [file normalize [info script]]] protocol.tcl]
+
+namespace eval waveform {
+    # characters a printed row
+    variable width 100
 }
 
-if {[llength $argv] < 2 || [llength $argv] > 5} {
-    usage
-}
-lassign $argv path ring step start stop
-if {$step eq ""}  { set step 10 }
-if {$start eq ""} { set start 0 }
-if {$stop eq ""}  { set stop 1e9 }
-foreach value [list $step $start $stop] {
-    if {![string is double -strict $value]} usage
-}
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
 
-# columns
-set channel [open $path r]
-set names [regexp -all -inline {\S+} [gets $channel]]
-set zero [lsearch -exact $names "v(${ring}_c0_0)"]
-set one  [lsearch -exact $names "v(${ring}_c0_1)"]
-if {[lindex $names 0] ne "time" || $zero < 0 || $one < 0} {
-    puts stderr "$path holds no channel 0 of ring $ring"
-    exit 1
-}
-
-# samples
-set times {}
-set rails {}
-set highest 0.0
-while {[gets $channel line] >= 0} {
-    set words [regexp -all -inline {\S+} $line]
-    if {![llength $words]} continue
-    lappend times [lindex $words 0]
-    set pair [list [lindex $words $zero] [lindex $words $one]]
-    lappend rails $pair
-    set highest [tcl::mathfunc::max $highest {*}$pair]
-}
-close $channel
-
-# threshold at half the highest rail voltage
-set half [expr {$highest / 2}]
-
-# one character a step
-set step  [expr {$step * 1e-12}]
-set start [expr {$start * 1e-9}]
-set stop  [tcl::mathfunc::min [expr {$stop * 1e-9}] [lindex $times end]]
-set row 100
-set index 0
-set text ""
-set count 0
-for {set time $start} {$time <= $stop} {set time [expr {$time + $step}]} {
-    while {$index < [llength $times] - 2 && [lindex $times $index+1] < $time} {
-        incr index
+# the printed rows of channel 0 of a ring in a channels file, one character a
+# step from start to stop or the end of the run: 0 or 1 for the one rail above
+# half the highest rail voltage, . for neither, X for both
+proc waveform::rows {text ring step_ps start_ns stop_ns} {
+    variable width
+    foreach {name value} [list step $step_ps start $start_ns stop $stop_ns] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite]
+                || !$finite} {
+            error "the $name is '$value', not a finite number"
+        }
     }
-    set before [lindex $times $index]
-    set after  [lindex $times $index+1]
-    set share  [expr {$after > $before ? ($time - $before) / ($after - $before) : 0.0}]
-    set levels {}
-    foreach early [lindex $rails $index] late [lindex $rails $index+1] {
-        lappend levels [expr {$early + $share * ($late - $early) > $half}]
+    if {$step_ps <= 0} {
+        error "the step is $step_ps ps, not above zero"
     }
-    # 0 or 1 for the rail above the threshold, . for neither, X for both
-    append text [lindex {. 1 0 X} [expr {[lindex $levels 0] * 2 + [lindex $levels 1]}]]
-    if {[incr count] % $row == 0} {
-        puts [format "%9.3f ns  %s" [expr {($time - ($row - 1) * $step) * 1e9}] $text]
-        set text ""
+
+    # columns
+    set waves [protocol::waves $text]
+    set times [protocol::vector $waves time]
+    foreach index {0 1} {
+        set name v(${ring}_c0_$index)
+        if {![dict exists $waves $name]} {
+            error "the file holds no channel 0 of ring $ring"
+        }
+        set rail$index [dict get $waves $name]
     }
+    set half [expr {max(0.0, [tcl::mathfunc::max {*}$rail0 {*}$rail1]) / 2}]
+
+    # window
+    set first [lindex $times 0]
+    set last  [lindex $times end]
+    set step  [expr {$step_ps * 1e-12}]
+    set start [expr {$start_ns * 1e-9}]
+    set stop  [expr {min($stop_ns * 1e-9, $last)}]
+    if {$start < $first || $start > $last} {
+        error "the window starts at [format %.6g $start_ns] ns, outside the run from [format %.6g [expr {$first * 1e9}]] ns to [format %.6g [expr {$last * 1e9}]] ns"
+    }
+    if {$stop < $start} {
+        error "the window ends at [format %.6g $stop_ns] ns, before it starts at [format %.6g $start_ns] ns"
+    }
+
+    # Each time is taken from its step's index, because a sum of steps
+    # drifts and would drop a step that lands on the stop time.
+    set count [expr {int(floor(($stop - $start) / $step + 1e-9)) + 1}]
+    set final [expr {[llength $times] - 2}]
+    set sample 0
+    set rows {}
+    set text ""
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {min($start + $index * $step, $stop)}]
+        while {$sample < $final && [lindex $times $sample+1] < $time} {
+            incr sample
+        }
+        set before [lindex $times $sample]
+        set share [expr {($time - $before) / ([lindex $times $sample+1] - $before)}]
+        set code 0
+        foreach rail [list $rail0 $rail1] weight {2 1} {
+            set early [lindex $rail $sample]
+            if {$early + $share * ([lindex $rail $sample+1] - $early) > $half} {
+                incr code $weight
+            }
+        }
+        append text [lindex {. 1 0 X} $code]
+
+        if {[string length $text] == $width || $index == $count - 1} {
+            set row_start [expr {$start + ($index + 1 - [string length $text]) * $step}]
+            lappend rows [format "%9.3f ns  %s" [expr {$row_start * 1e9}] $text]
+            set text ""
+        }
+    }
+    return $rows
 }
-if {$text ne ""} {
-    puts [format "%9.3f ns  %s" [expr {($time - [string length $text] * $step) * 1e9}] $text]
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc waveform::main {arguments} {
+    if {[llength $arguments] < 2 || [llength $arguments] > 5} {
+        puts stderr "usage: tclsh bench/waveform.tcl CHANNELS RING \[STEP_PS \[START_NS \[STOP_NS\]\]\]"
+        puts stderr "CHANNELS is the file that bench/ring_sstfb.sp writes into its run folder."
+        return 2
+    }
+    set defaults {10 0 1e9}
+    lassign [concat $arguments [lrange $defaults [llength $arguments]-2 end]] path ring step start stop
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        rows $text $ring $step $start $stop
+    } rows]} {
+        puts stderr "waveform.tcl: $path: $rows"
+        return 1
+    }
+    puts [join $rows \n]
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [waveform::main $::argv]
 }
