@@ -39,6 +39,16 @@ proc figures {name} {
     protocol::figures [read_text $log] [read_text $waves] [read_text $aligned]
 }
 
+# counted transactions of channel L of a case, as the hold and pulse-width
+# rows take them
+proc left_transactions {name count} {
+    lassign [paths $name] log waves
+    set waves [protocol::waves [read_text $waves]]
+    lassign [dict get $::protocol::channels l] up0 up1 down
+    protocol::transactions [protocol::vector $waves time] [protocol::vector $waves $up0] \
+        [protocol::vector $waves $up1] [protocol::vector $waves $down] 1.0 0.3 0.3 $count
+}
+
 # figures rounded to four decimals
 proc rounded {name keys} {
     set figures [figures $name]
@@ -282,6 +292,22 @@ test protocol-4.15 {a time after the last sample} -body {
 test protocol-4.16 {a window at both ends of the run} -body {
     protocol::span {0 1e-9 2e-9} {0 1 0.5} 0 2e-9
 } -result {0 1}
+
+test protocol-4.17 {the hold and pulse-width rows take exactly the stated count} -body {
+    lmap transaction [left_transactions count_exact 3] {dict get $transaction value}
+} -result {0 1 0}
+
+test protocol-4.18 {the hold and pulse-width rows with one transaction fewer than the stated count} -body {
+    left_transactions count_short 4
+} -returnCodes error -result {3 transactions, fewer than 4}
+
+test protocol-4.19 {the hold and pulse-width rows with a pull-up that never turns off} -body {
+    left_transactions up_never_off 2
+} -returnCodes error -result {the pull-up before 2.75e-09 s never turns off}
+
+test protocol-4.20 {the hold and pulse-width rows with a pull-down that never turns off} -body {
+    left_transactions down_never_off 2
+} -returnCodes error -result {the pull-down that starts at 2.75e-09 s never turns off}
 
 # ----------------------------------------------------------------------------
 # Outputs that can't be read
