@@ -68,8 +68,7 @@ proc benchlog::report {script paths command} {
 
         # An infinite least margin would read as a pass, so it is refused.
         foreach {name value} $figures {
-            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite]
-                    || !$finite} {
+            if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
                 error "the figure $name is '$value', not a finite number"
             }
         }
