@@ -20,8 +20,7 @@ namespace eval waveform {
 proc waveform::rows {text ring step_ps start_ns stop_ns} {
     variable width
     foreach {name value} [list step $step_ps start $start_ns stop $stop_ns] {
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite]
-                || !$finite} {
+        if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "the $name is '$value', not a finite number"
         }
     }
