@@ -5,7 +5,7 @@
 # *_waves.out and *_aligned.out of this folder. The files carry no header of
 # their own, because the reader refuses any line that ngspice would not
 # print. A case without its own *_aligned.out is read with the base case's.
-import os, copy
+import os
 out = os.path.dirname(os.path.abspath(__file__))
 E = 0.1  # edge, ns
 
@@ -16,23 +16,6 @@ def pulse(low_start, high_start, base, peak):
     if high_start is not None:
         points += [(high_start, peak), (high_start + E, base)]
     return points
-
-def pwl(points, initial, t):
-    v = initial
-    pts = sorted(points)
-    prev = (0.0, initial)
-    for (tp, vp) in pts:
-        if t < tp:
-            t0, v0 = prev
-            if tp == t0:
-                return vp
-            # linear between prev and this point only if prev is an edge start
-            return v0 + (vp - v0) * (t - t0) / (tp - t0) if moving(prev, (tp, vp), pts) else v0
-        prev = (tp, vp)
-    return prev[1]
-
-def moving(a, b, pts):
-    return a[1] != b[1]
 
 # up gates: 1 idle, low during pull-up. crossing 0.7 on the way up at rise_start + 0.07
 # down gate: 0 idle, high during pull-down. crossing 0.3 at rise_start + 0.03, on fall at fall_start + 0.07
@@ -92,7 +75,6 @@ def case(name, log=None, l=base_l, r=base_r, r_start=(0, 0.2), reset=None, drop=
                     signals[node] = (pts, 0.0)
         # aggressor: rises at 2.0, falls at 3.5
         signals['v(agg)'] = ([(2.0, 0.0), (2.1, 1.0), (3.5, 1.0), (3.6, 0.0)], 0.0)
-        rs = {'rails': {}, 'states': {}, 'active': []}
         rails = ['v(rls0)', 'v(rls1)', 'v(rlr0)', 'v(rlr1)', 'v(rrs0)', 'v(rrs1)', 'v(rrr0)', 'v(rrr1)']
         for n in rails:
             signals[n] = ([(0.8, 1.0), (0.9, 0.0)], 1.0)
@@ -167,21 +149,6 @@ def write_aligned(name, signals, l, r, extra={}, shift={}, drop=None, edit=None,
     names = ['v(agg_l0)', 'v(agg_l1)', 'v(agg_r0)', 'v(agg_r1)', 'v(pls0)', 'v(pls1)', 'v(plr0)', 'v(plr1)', 'v(prs0)', 'v(prs1)', 'v(prr0)', 'v(prr1)',
              'v(xpulse_left.s0)', 'v(xpulse_left.s1)', 'v(xpulse_dut.a)', 'v(xpulse_dut.s0)', 'v(xpulse_dut.s1)', 'v(xpulse_right.a)']
     write_table(f'{name}_aligned.out', copied, names, edit)
-
-def value_at(pts, init, t):
-    pts = sorted(pts)
-    v = init
-    prev_t, prev_v = 0.0, init
-    for tp, vp in pts:
-        if t < tp - 1e-12:
-            if vp != prev_v and tp != prev_t and is_edge_end(pts, tp):
-                return prev_v + (vp - prev_v) * (t - prev_t) / (tp - prev_t)
-            return prev_v
-        prev_t, prev_v = tp, vp
-    return prev_v
-
-def is_edge_end(pts, tp):
-    return True
 
 base_log = """Circuit: * protocol_sstfb: three stages of st_sstfb_1 on loaded channels, with reset
 No. of Data Rows : 61
