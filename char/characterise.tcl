@@ -168,8 +168,8 @@ proc characterise::main {argv} {
     if {![llength $cells]} {
         fail "usage: tclsh char/characterise.tcl \[-corner NAME ...\] CELL ..."
     }
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
-        fail "PDK_ROOT does not hold ihp-sg13g2"
+    if {[catch {corners::kit_folder} message]} {
+        fail $message
     }
 
     if {[catch {corners::read [file join $root $limits]} all]} {

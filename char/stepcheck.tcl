@@ -80,8 +80,8 @@ proc stepcheck::main {argv} {
         fail "usage: tclsh char/stepcheck.tcl CELL ARC_INDEX CORNER"
     }
     lassign $argv cell index name
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
-        fail "PDK_ROOT does not hold ihp-sg13g2"
+    if {[catch {corners::kit_folder} message]} {
+        fail $message
     }
     if {[catch {corners::find [corners::read [file join $root $limits]] $name} corner]} {
         fail $corner

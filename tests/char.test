@@ -373,16 +373,24 @@ proc tree {{netlist ""}} {
 
 # Run the driver in a tree and return its exit status, whether stderr
 # matches the pattern (or stderr itself when it does not), and the state
-# of build/lib.
+# of build/lib. Options before the driver's arguments: -pdk PATH, -kit NAME
+# (empty for none), -unset (PDK_ROOT removed) and -script NAME (a script
+# of char/ other than characterise.tcl).
 proc drive {tree pattern args} {
-    set pdk $::pdk
-    if {[lindex $args 0] eq "-pdk"} {
-        set pdk [lindex $args 1]
-        set args [lrange $args 2 end]
+    set environment [list PDK_ROOT=$::pdk KIT=ihp-sg13g2]
+    set script characterise.tcl
+    while {[lindex $args 0] in {-pdk -kit -unset -script}} {
+        set args [lassign $args option]
+        switch -- $option {
+            -pdk    { set args [lassign $args value]; lset environment 0 PDK_ROOT=$value }
+            -kit    { set args [lassign $args value]; lset environment 1 KIT=$value }
+            -unset  { lset environment 0 "-uPDK_ROOT" }
+            -script { set args [lassign $args script] }
+        }
     }
     set errors [file join $tree stderr.txt]
     set status 0
-    if {[catch {exec env PDK_ROOT=$pdk $::tclsh [file join $tree char characterise.tcl] \
+    if {[catch {exec env {*}$environment $::tclsh [file join $tree char $script] \
             {*}$args 2> $errors} output options]} {
         lassign [dict get $options -errorcode] kind pid code
         set status [expr {$kind eq "CHILDSTATUS" ? $code : $output}]
@@ -431,7 +439,7 @@ test char-8.5 {a garbled limits file} -body {
 
 test char-8.6 {a PDK_ROOT without the kit} -body {
     set tree [tree]
-    drive $tree {characterise: PDK_ROOT does not hold ihp-sg13g2} -pdk $tree st_c2_1
+    drive $tree "characterise: PDK_ROOT ($tree) does not hold ihp-sg13g2" -pdk $tree st_c2_1
 } -result {1 matched sentinel}
 
 test char-8.7 {a missing LEF} -body {
@@ -463,6 +471,45 @@ test char-8.11 {a cell named twice} -body {
 test char-8.12 {a corner named twice} -body {
     drive [tree garbled_st_c2_1.spice] {characterise: corner 'tt' is named more than once} \
         -corner tt -corner tt st_c2_1
+} -result {1 matched sentinel}
+
+# ----------------------------------------------------------------------------
+# Kit and PDK_ROOT
+# ----------------------------------------------------------------------------
+
+test char-10.1 {characterise refuses another kit and names it} -body {
+    drive [tree] {characterise: kit 'nokit' is not supported; the cells are characterised for ihp-sg13g2 only} \
+        -kit nokit st_c2_1
+} -result {1 matched sentinel}
+
+test char-10.2 {characterise with PDK_ROOT not set} -body {
+    drive [tree] {characterise: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2} \
+        -unset st_c2_1
+} -result {1 matched sentinel}
+
+test char-10.3 {characterise with an empty PDK_ROOT} -body {
+    drive [tree] {characterise: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2} \
+        -pdk "" st_c2_1
+} -result {1 matched sentinel}
+
+test char-10.4 {characterise takes an empty KIT for ihp-sg13g2} -body {
+    drive [tree] {characterise: no extracted netlist for st_c2_1 *} -kit "" -corner tt st_c2_1
+} -result {1 matched sentinel}
+
+test char-10.5 {stepcheck refuses another kit and names it} -body {
+    drive [tree] {stepcheck: kit 'nokit' is not supported; the cells are characterised for ihp-sg13g2 only} \
+        -script stepcheck.tcl -kit nokit st_c2_1 1 tt
+} -result {1 matched sentinel}
+
+test char-10.6 {stepcheck with PDK_ROOT not set} -body {
+    drive [tree] {stepcheck: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2} \
+        -script stepcheck.tcl -unset st_c2_1 1 tt
+} -result {1 matched sentinel}
+
+test char-10.7 {stepcheck with a PDK_ROOT without the kit} -body {
+    set tree [tree]
+    drive $tree "stepcheck: PDK_ROOT ($tree) does not hold ihp-sg13g2" \
+        -script stepcheck.tcl -pdk $tree st_c2_1 1 tt
 } -result {1 matched sentinel}
 
 # ----------------------------------------------------------------------------
