@@ -75,7 +75,7 @@ proc measure::arc_tables {found arc corner t_edge} {
             lassign [dict get $found $key] tin tout tlow thigh charge quiet tstop
             set d [expr {$tout - $tin}]
             if {$d <= 0} {
-                error "arc [dict get $arc name] point $key: the output crossed before the input ([format %.4g $d] s)"
+                error "arc [dict get $arc name] point $key: the output crossed at or before the input ([format %.4g $d] s)"
             }
             set tr [expr {$rising ? $thigh - $tlow : $tlow - $thigh}]
             if {$tr <= 0} {
@@ -175,7 +175,9 @@ proc measure::leakage {found states corner inputs output} {
         if {abs($v_out - $target) > 0.1 * $vdd} {
             error "leakage: state [state_key $inputs $level $output $level_out] settled with $output at [format %.3f $v_out] V"
         }
-        if {$current > 0} {
+        # Exactly 0 A is refused with a current into VDD, because it means
+        # that nothing in the cell connects to its supply.
+        if {$current >= 0} {
             error "leakage: state [state_key $inputs $level $output $level_out] draws no current from VDD ([format %.3g $current] A)"
         }
         dict set result [state_key $inputs $level $output $level_out] [expr {-$current * $vdd}]

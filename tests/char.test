@@ -212,7 +212,7 @@ test char-4.1 {delay and slew of a rising and a falling arc} -body {
 test char-4.2 {an output that crosses before its input} -body {
     measure::arc_tables [grid $rising t4_4 {1.05e-9 1.04e-9 1.08e-9 1.14e-9 -1e-13 0 3e-9}] \
         {name A_rise edge rise} $corner 1e-9
-} -returnCodes error -result {arc A_rise point t4_4: the output crossed before the input (-1e-11 s)}
+} -returnCodes error -result {arc A_rise point t4_4: the output crossed at or before the input (-1e-11 s)}
 
 test char-4.3 {output crossings in the order of the other edge} -body {
     measure::arc_tables [grid $falling t0_3 $rising] {name A_fall edge fall} $corner 1e-9
@@ -221,6 +221,32 @@ test char-4.3 {output crossings in the order of the other edge} -body {
 test char-4.4 {a grid point without its result} -body {
     measure::arc_tables [dict remove [grid $rising] t2_2] {name A_rise edge rise} $corner 1e-9
 } -returnCodes error -result {arc A_rise: no result t2_2}
+
+test char-4.5 {an output that crosses together with its input} -body {
+    measure::arc_tables [grid $rising t1_2 {1.05e-9 1.05e-9 1.08e-9 1.14e-9 -1e-13 0 3e-9}] \
+        {name A_rise edge rise} $corner 1e-9
+} -returnCodes error -result {arc A_rise point t1_2: the output crossed at or before the input (0 s)}
+
+test char-4.6 {an output that crosses 1 fs after its input} -body {
+    set tables [measure::arc_tables [grid $rising t1_2 {1.05e-9 1.051e-9 1.08e-9 1.14e-9 -1e-13 0 3e-9}] \
+        {name A_rise edge rise} $corner 1e-9]
+    format %.3g [lindex [dict get $tables delay] 1 2]
+} -result 0.001
+
+test char-4.7 {output crossings at one instant} -body {
+    measure::arc_tables [grid $rising t3_0 {1.05e-9 1.10e-9 1.12e-9 1.12e-9 -1e-13 0 3e-9}] \
+        {name A_rise edge rise} $corner 1e-9
+} -returnCodes error -result {arc A_rise point t3_0: output crossings out of order}
+
+# 0.2 pC from VDD less 0.05 pC of quiet current over the 2 ns window is
+# 0.18 pJ at 1.2 V, and a rise into 0.3 pF leaves 0.432 pJ of it in the load
+test char-4.8 {energy of a rising and a falling point} -body {
+    set point {1.05e-9 1.10e-9 1.08e-9 1.14e-9 -2e-13 -2.5e-5 3e-9}
+    set fall_point {1.05e-9 1.10e-9 1.14e-9 1.08e-9 -2e-13 -2.5e-5 3e-9}
+    set rise [measure::arc_tables [grid $point] {name A_rise edge rise} $corner 1e-9]
+    set fall [measure::arc_tables [grid $fall_point] {name A_fall edge fall} $corner 1e-9]
+    list [format %.6g [lindex [dict get $rise energy] 0 4]] [format %.6g [lindex [dict get $fall energy] 0 4]]
+} -result {-0.252 0.18}
 
 # ----------------------------------------------------------------------------
 # Leakage
@@ -264,6 +290,10 @@ test char-5.7 {a current just out of VDD} -body {
 test char-5.8 {a current just past zero into VDD} -body {
     leakage {1e-18 0.0} {-2e-12 1.2}
 } -returnCodes error -result {leakage: state !A&!B&!Y draws no current from VDD (1e-18 A)}
+
+test char-5.10 {a current of exactly zero} -body {
+    leakage {0.0 0.0} {-2e-12 1.2}
+} -returnCodes error -result {leakage: state !A&!B&!Y draws no current from VDD (0 A)}
 
 test char-5.9 {a state without its result} -body {
     measure::leakage {leak0 {-1e-12 0.0}} {{leak0 {A 0 B 0} 0} {leak1 {A 1 B 1} 1}} $corner {A B} Y
@@ -472,6 +502,68 @@ test char-8.12 {a corner named twice} -body {
     drive [tree garbled_st_c2_1.spice] {characterise: corner 'tt' is named more than once} \
         -corner tt -corner tt st_c2_1
 } -result {1 matched sentinel}
+
+# ----------------------------------------------------------------------------
+# Static sequence
+# ----------------------------------------------------------------------------
+
+# A rises and falls once with Y held, after holds of 0.1 nA and 0.3 nA. The
+# input energy of an edge is the energy from VDD over its 1.5 ns window less
+# the quiet current of the hold before it.
+set rise_fall {
+    {hold hold0 {A 0} 0}
+    {edge edge1 A rise 0 1.5e-9}
+    {hold hold1 {A 1} 0}
+    {edge edge2 A fall 0 1.5e-9}
+    {hold hold2 {A 0} 0}
+}
+set rise_fall_found {
+    hold0 -1e-10 edge1 {-2.4e-15 -1e-15} hold1 -3e-10 edge2 {3.6e-15 -5e-16} hold2 -1e-10
+}
+
+proc static {found events {inputs A}} {
+    set result [measure::static $found $events $::corner $inputs Y]
+    dict map {kind figures} $result {
+        dict map {input edges} $figures {
+            dict map {edge value} $edges {format %.6g $value}
+        }
+    }
+}
+
+test char-9.1 {pin capacitance and input energy of one rise and one fall} -body {
+    static $rise_fall_found $rise_fall
+} -result {capacitance {A {rise 0.002 fall 0.003}} input_energy {A {rise 0.00119982 fall 0.00059946}}}
+
+test char-9.2 {the same with the two quiet currents swapped} -body {
+    static [dict replace $rise_fall_found hold0 -3e-10 hold1 -1e-10] $rise_fall
+} -result {capacitance {A {rise 0.002 fall 0.003}} input_energy {A {rise 0.00119946 fall 0.00059982}}}
+
+# a second rise of A that moves Y counts for capacitance but not for energy
+test char-9.3 {an edge visited twice, once moving the output} -body {
+    set events [concat $rise_fall {{edge edge3 A rise 1 1.5e-9} {hold hold3 {A 1} 1}}]
+    set found [dict merge $rise_fall_found {edge3 {-3.6e-15 -9e-15} hold3 -1e-10}]
+    static $found $events
+} -result {capacitance {A {rise 0.0025 fall 0.003}} input_energy {A {rise 0.00119982 fall 0.00059946}}}
+
+test char-9.4 {an input that never moves} -body {
+    static $rise_fall_found $rise_fall {A B}
+} -returnCodes error -result {static sequence never moves B (rise)}
+
+test char-9.5 {an input that only falls} -body {
+    static $rise_fall_found [lreplace $rise_fall 1 1 {edge edge1 A fall 0 1.5e-9}]
+} -returnCodes error -result {static sequence never moves A (rise)}
+
+test char-9.6 {an input that rises only while the output moves} -body {
+    static $rise_fall_found [lreplace $rise_fall 1 1 {edge edge1 A rise 1 1.5e-9}]
+} -returnCodes error -result {static sequence never moves A (rise) without moving Y}
+
+test char-9.7 {an edge without its result} -body {
+    static [dict remove $rise_fall_found edge2] $rise_fall
+} -returnCodes error -result {static sequence: no result edge2}
+
+test char-9.8 {an event of unknown kind} -body {
+    static [dict merge $rise_fall_found {wait3 1}] [concat $rise_fall {{wait wait3}}]
+} -returnCodes error -result {static sequence: unknown event wait}
 
 # ----------------------------------------------------------------------------
 # Kit and PDK_ROOT
