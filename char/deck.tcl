@@ -175,6 +175,9 @@ proc deck::static {cell description corner netlist} {
     foreach step [concat [list {}] [dict get $sequence steps]] {
         if {$step ne ""} {
             lassign $step input value
+            if {[dict get $level $input] == $value} {
+                error "static sequence of $cell: step {$step} leaves $input at $value"
+            }
             set before $state
             dict set level $input $value
             set state [cells::next_state $cell $level $state]
