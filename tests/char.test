@@ -380,10 +380,10 @@ interp delete $stepcheck
 
 set sentinel "/* st_tt_1p20V_25C.lib sentinel, must survive a failed run */\n"
 
-# Scratch tree with the characteriser, the limits file, the LEF of st_c2_1
+# Scratch tree with the characteriser, the limits file, a LEF of st_c2_1
 # and a sentinel library. The netlist, when named, is a case file placed
 # as the extracted netlist of st_c2_1.
-proc tree {{netlist ""}} {
+proc tree {{netlist ""} {lef st_c2_1.lef}} {
     set tree [exec mktemp -d]
     file mkdir [file join $tree char] [file join $tree signoff] \
         [file join $tree build lef] [file join $tree build lib]
@@ -391,7 +391,7 @@ proc tree {{netlist ""}} {
         file copy $path [file join $tree char]
     }
     file copy [file join $::root signoff stlib.limits.toml] [file join $tree signoff]
-    file copy [file join $::cases st_c2_1.lef] [file join $tree build lef]
+    file copy [file join $::cases $lef] [file join $tree build lef st_c2_1.lef]
     if {$netlist ne ""} {
         file mkdir [file join $tree build extracted]
         file copy [file join $::cases $netlist] [file join $tree build extracted st_c2_1.spice]
@@ -501,6 +501,35 @@ test char-8.11 {a cell named twice} -body {
 test char-8.12 {a corner named twice} -body {
     drive [tree garbled_st_c2_1.spice] {characterise: corner 'tt' is named more than once} \
         -corner tt -corner tt st_c2_1
+} -result {1 matched sentinel}
+
+test char-8.13 {an extracted netlist without the subcircuit} -body {
+    drive [tree longer_name_st_c2_1.spice] \
+        {characterise: extracted netlist */build/extracted/st_c2_1.spice holds no subcircuit st_c2_1} \
+        -corner tt st_c2_1
+} -result {1 matched sentinel}
+
+test char-8.14 {a LEF that OpenROAD cannot read} -body {
+    drive [tree tied_st_c2_1.spice garbled_st_c2_1.lef] \
+        {characterise: OpenROAD could not read the LEF: *ODB-0292*} -corner tt st_c2_1
+} -result {1 matched sentinel}
+
+test char-8.15 {a LEF without the macro} -body {
+    drive [tree tied_st_c2_1.spice no_macro_st_c2_1.lef] \
+        {characterise: OpenROAD found no macro st_c2_1 in its LEF} -corner tt st_c2_1
+} -result {1 matched sentinel}
+
+test char-8.16 {an arc whose input already stands at its edge's level} -body {
+    set tree [tree tied_st_c2_1.spice]
+    set path [file join $tree char cells.tcl]
+    set text [read_bytes $path]
+    set from {related A sense positive_unate when B  start {A 0 B 0}}
+    set to   {related A sense positive_unate when B  start {A 1 B 0}}
+    if {[string first $from $text] < 0} {
+        error "cells.tcl no longer holds the arc A_rise of st_c2_1 as this case expects"
+    }
+    write_bytes $path [string map [list $from $to] $text]
+    drive $tree {characterise: arc A_rise of st_c2_1: A is already 1 before its edge} -corner tt st_c2_1
 } -result {1 matched sentinel}
 
 # ----------------------------------------------------------------------------
