@@ -149,6 +149,11 @@ proc specify::block {arcs inputs} {
 proc specify::main {} {
     variable slew
     variable load
+
+    # the library is drawn for one kit
+    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne "ihp-sg13g2"} {
+        fail "kit '$::env(KIT)' is not supported; the library is written for ihp-sg13g2 only"
+    }
     foreach name {ST_ROOT ST_LIB ST_CELLS ST_OUT} {
         if {![info exists ::env($name)]} {
             fail "$name is not set"

@@ -273,6 +273,13 @@ test liberty-4.1 {verilog.tcl writes the slowest delay of every path} -body {
     }
 } -result {{if (!B) (A => Y) = (0.4100, 0.4100);} {if (B) (A => Y) = (0.3100, 0.3100);} {if (!A) (B => Y) = (0.4600, 0.4600);} {if (A) (B => Y) = (0.3600, 0.3600);} {if (!P) (A => Y) = (0.6100, 0.6100);} {if (P) (A => Y) = (0.5100, 0.6100);} {if (A) (P => Y) = (0.5600, 0.5600);}}
 
+test liberty-4.2 {verilog.tcl refuses another kit by name} -body {
+    set out [file join $scratch nokit.v]
+    list [catch {exec env KIT=nokit ST_ROOT=$root ST_LIB=$library ST_CELLS=$cells ST_OUT=$out \
+        sta -no_init -no_splash -exit [file join $root char verilog.tcl] 2>@1} message] \
+        [string match "*verilog: kit 'nokit' is not supported*" $message] [file exists $out]
+} -result {1 1 0}
+
 # ----------------------------------------------------------------------------
 # Clean-up
 # ----------------------------------------------------------------------------
