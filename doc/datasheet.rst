@@ -541,241 +541,291 @@ partial swings and short-circuit current.
 4.5 Protocol rows of st_sstfb_1
 -------------------------------
 
-The single-track protocol is judged on st_sstfb_1 by a three-stage bench,
-bench/protocol_sstfb.sp, in which the stage under test sits between two
+The single-track protocol of st_sstfb_1 is judged by bench/protocol_sstfb.sp,
+which signoff runs as the bench protocol_sstfb on the extracted netlist at tt
+and ss and at two channel loads. The stage under test sits between two
 further stages in a ring of three. The channel from the last stage back to
-the first is crossed (R0 to L1, R1 to L0), so the one token changes value
-every lap and the stage under test passes 0 and 1 in turn. A second ring of
-three starts full and is reset. bench/protocol.tcl reads the log and the
-waveforms and prints the figures. Every row runs at tt and ss and at two
-loads on both of the stage's channels, listed below. The ss corner's
-leakage is part of every run, as the models give it.
+the first is crossed (R0 to L1, R1 to L0), so the one token changes value on
+every lap and the stage under test passes 0 and 1 in turn. The deck holds
+two further copies of the ring, one that starts full and is reset and one
+whose rails each couple to an aggressor of their own, as well as single
+devices for the threshold voltages and the rail conductance tables.
+bench/protocol.tcl and bench/floats.tcl read the log and the waveform files
+and print the figures.
 
-======== ========================== ================= =======================
+The two channel loads are listed below. Both channels of the stage under test
+carry the load of the run, and the ss corner's leakage is part of every run,
+as the models give it.
+
+======== ========================== ================= ===========================
 load     wire                       series resistance coupling to aggressor
-======== ========================== ================= =======================
+======== ========================== ================= ===========================
 least    none, the neighbour's pin  none              none
-greatest 20 fF                      100 ohm           5 fF of the 20 fF, full
-                                                      swing, 100 ps edge
-======== ========================== ================= =======================
+greatest 20 fF, half at each end    100 ohm           5 fF of the 20 fF, full
+                                                      swing, 100 ps edge (10% to
+                                                      90%)
+======== ========================== ================= ===========================
+
+4.5.1 Rows
+~~~~~~~~~~
+
+A driver is on while its gate is past one threshold voltage of the kit's
+models at the corner, VDD - abs(Vtp) for the sender's pull-up and Vtn for the
+receiver's pull-down. The bench prints both from a DC sweep of one device of
+each driver's size at abs(Vds) = VDD, taken at 100 nA times W/L. A quiet rail
+must come within 5% of VDD of its supply, which is called the band below. A
+disturbed held rail must keep the noise margin, which is 20% of VDD past the
+switching point of the gate that receives it (INV_HI for a high rail, INV_LO
+for a low rail).
 
 The rows are defined below, each beside the title of the reference's
 constraint that it follows ("Theory, Implementations and Applications of
-Single-Track Designs", chapter 3, known from its titles). A disturbed held
-rail must stay on its side of the receiving gate's switching threshold by
-at least 20% of VDD and be back within 5% of its rail before the next
-capture.
+Single-Track Designs", chapter 3, known from its titles). The limit of each
+row is given in signoff/stlib.toml under the row's name.
 
-==================== ============================================= ===========================================
-row                  passes when                                   follows the title
-==================== ============================================= ===========================================
-swing                every rail reaches within 5% of VDD and of    rail-2-rail swing constraint
-                     VSS in every transaction, and a disturbed
-                     held rail keeps the noise margin
-hold                 a rail stays asserted, with the noise margin, hold time of the channel
-                     from its driver's release until the receiver
-                     has captured it
-pulse width active   the driver's pulse lasts until the far end of process hold time and pulse width active
-                     the loaded rail has crossed 90% of its swing,
-                     and the far holder keeps the noise margin
-                     when the aggressor fires at the pulse's end
-pulse width inactive the driver stays off long enough for the      setup time and pulse width inactive
-                     other side's driver to finish, with the noise
-                     margin kept
-never floats         each rail's conductance to its supply stays   static single-track protocol
-                     above a stated least value at every time step
-no fight             the sender's pull-up is off (gate within one  single-track handshake constraint
-                     threshold voltage of VDD) before the
-                     receiver's pull-down turns on (gate above one
-                     threshold voltage), and the reverse, with a
-                     margin of at least zero
-reset                every rail starts full and S and A active, RN reset of the static single-track protocol
-                     is low for 2 ns, and after release every rail
-                     is within 5% of empty, S and A are idle, and
-                     no transaction follows for 20 ns
-==================== ============================================= ===========================================
-
-Every row is built and runs in ``signoff run`` at tt and ss and at both
-loads. Pulse width active fails at the greatest load and stands on
-signoff/pending with its figures.
+======================= ============================================= ===========================================
+row                     passes when                                   follows the title
+======================= ============================================= ===========================================
+sstfb_swing             every rail reaches the band of VDD and of     rail-2-rail swing constraint
+                        VSS in every transaction, and keeps the noise
+                        margin once there until the other side's
+                        driver turns on
+sstfb_hold              a rail stays asserted, with the noise margin, hold time of the channel
+                        from its driver's release until the receiver
+                        has captured it
+sstfb_pw_active         the driver's pulse lasts until the far end of process hold time and pulse width active
+                        the loaded rail has finished its swing
+sstfb_pw_active_noise   the far holder keeps the noise margin when    process hold time and pulse width active
+                        the aggressor fires at the pulse's end
+sstfb_pw_inactive       the driver stays off until the other side's   setup time and pulse width inactive
+                        driver has finished
+sstfb_pw_inactive_noise the rail keeps the noise margin meanwhile     setup time and pulse width inactive
+sstfb_never_floats      each rail's conductance to its supplies stays static single-track protocol
+                        above a least value at every time step
+sstfb_no_fight          the sender's pull-up is off before the        single-track handshake constraint
+                        receiver's pull-down turns on, and the
+                        pull-down is off before the sender's next
+                        pull-up turns on
+sstfb_reset             with every rail full and S and A active, RN   reset of the static single-track protocol
+                        is low for 2 ns, and for 20 ns after its
+                        release every rail stays empty (in the band
+                        when quiet, with the noise margin when
+                        disturbed), S and A stay idle within the band
+                        and no transaction follows
+======================= ============================================= ===========================================
 
 The hold and pulse-width rows take the transactions that the no-fight row
 counts, each a pulse of one rail's pull-up and the receiver's pull-down that
-captures it. A driver is on while its gate is past one threshold voltage,
-and a rail has finished its swing at the far end when it passes 90% of VDD
-(receiver's end, after a pull-up) or 10% of VDD (sender's end, after a
-pull-down). The intervals of each row are listed below. An interval that
-ends before it starts is judged at its end alone.
+captures it, six on each channel. A swing has finished at the far end when
+the rail passes 90% of VDD at the receiver's end after a pull-up, or 10% of
+VDD at the sender's end after a pull-down. The intervals of each row are
+listed below. An interval that ends before it starts is judged at its end
+alone, and the next pull-up of a rail is that rail's own, or the end of the
+run when the run holds none.
 
-============================ ================================= ===================================
-row                          interval                          judged
-============================ ================================= ===================================
-hold                         pull-up off to pull-down on       receiver's end, 20% of VDD above
-                                                               INV_HI's switching point
-pulse width active           far end finished to pulse end     time of at least zero
-pulse width active, noise    pull-up off to pull-down on, and  far end, as for hold (high) or 20%
-                             pull-down off to the rail's next  of VDD below INV_LO's switching point
-                             pull-up on                        (low)
-pulse width inactive         far end finished to pull-down on, time of at least zero
-                             and to the rail's next pull-up on
-pulse width inactive, noise  the same intervals                both ends, as above
-============================ ================================= ===================================
+======================= ================================= ===================================
+row                     interval                          judged
+======================= ================================= ===================================
+sstfb_hold              pull-up off to pull-down on       receiver's end, high
+sstfb_pw_active         far end finished to pulse end     time of at least zero
+sstfb_pw_active_noise   pull-up off to pull-down on, and  far end, high after a pull-up and
+                        pull-down off to the rail's next  low after a pull-down
+                        pull-up on
+sstfb_pw_inactive       far end finished to pull-down on, time of at least zero
+                        and to the rail's next pull-up on
+sstfb_pw_inactive_noise the same intervals                both ends, high and low as above
+======================= ================================= ===================================
 
-The noise of pulse width active is judged on a further copy of the three
-stages with the same loads, in which each rail of the stage under test
-couples to an aggressor of its own. B-sources in the bench start each
-aggressor edge at a pulse end of that rail's drivers, falling when a
-pull-up ends and rising when a pull-down ends, and bench/protocol.tcl fails
-the run when any edge of a counted transaction starts more than 10 ps from
-its pulse end. The other rows use the free-running aggressor. The next
-pull-up of a rail is that rail's own, or the end of the run when the run
-holds none.
+The noise of pulse width active is judged on the copy with one aggressor a
+rail. B-sources in the bench start each aggressor edge at a pulse end of that
+rail's drivers, falling when a pull-up ends and rising when a pull-down ends,
+and bench/protocol.tcl fails the run when an edge of a counted transaction
+starts more than 10 ps from its pulse end. The other rows use the
+free-running aggressor, whose period is unrelated to the ring's.
 
 Never floats sums, at every time step from the first pull-up that turns on
 after the initial conditions, the conductance of every path from a rail to
-VDD or VSS at both of its ends: the pull-up, the pull-down, the hold-low
-and hold-high stacks and the reset devices. Each device's conductance comes
-from tables of a unit-width device of its type and length at the corner,
-swept by the gate at abs(Vds) = 10 mV, and scaled by the width in
+VDD or VSS at both of its ends: the pull-up, the pull-down, the hold-low and
+hold-high stacks and the reset devices. Each device's conductance comes from
+tables of a device 1 um wide of its type and length at the corner, swept by
+the gate at abs(Vds) = 10 mV and scaled by the width in
 cells/st_sstfb_1/sizes.tcl. A stack is the series sum of its devices, each
-taken with its source at the supply, which overstates the stack a little,
-and the 100 ohm of the wire is left out. At 50 mV the tables understated
-the quiet hold-high by 15% against an AC analysis of the extracted stage,
-which 10 mV avoids. The least value is the conductance that brings a held
-rail back from the bump of one aggressor edge to within 5% of VDD in one
-cycle at the ring's limit of 1150 ps, g = C ln(bump / 0.05 VDD) / 1150 ps.
-With C = 28.8 fF and the divider's bump of 0.208 V (tt) or 0.187 V (ss)
-this is 31.2 uS at either corner. The off leakage of the devices that
-oppose a held rail, over 5% of VDD, is printed as a stretch row and is
-below 0.03 uS.
+taken with its source at the supply, and the 100 ohm of the wire is left
+out. The least value of sstfb_never_floats is the conductance that brings a
+held rail back from the bump of one aggressor edge into the band in one
+cycle at the limit of the ring's row sstfb_cycle,
+g = C ln(bump / 0.05 VDD) / T, where C is the rail's capacitance at the
+greatest load and the bump is that of the capacitive divider (section
+4.5.4). The stretch row sstfb_floats_leakage prints the other term of the
+least value, the off leakage at abs(Vds) = VDD of the devices that oppose a
+held rail, over the band.
 
-The figures of the runs of 2026-12-22 (``signoff sim signoff/stlib.toml
-protocol_sstfb`` at tt and ss, on the extracted netlist of the sizes in
-section 3.4) are given below. Margins are fractions of VDD or picoseconds,
-and the limit of each margin row is zero.
+4.5.2 Figures
+~~~~~~~~~~~~~
 
-============================ ============ ============ ============ ============
-figure                       tt, least    tt, greatest ss, least    ss, greatest
-============================ ============ ============ ============ ============
-reset margin                 0.0167       0.0167       0.0172       0.0172
-no-fight margin              24.3 ps      13.2 ps      49.6 ps      13.5 ps
-swing margin                 0.0649       0.0067       0.0663       0.0118
-hold margin                  0.289        0.227        0.279        0.126
-pulse width active           82.6 ps      -366.5 ps    144.1 ps     -440.7 ps
-pulse width active, pull-up  92.1 ps      56.6 ps      152.1 ps     91.9 ps
-pulse width active, noise    0.240        0.061        0.228        0.012
-pulse width inactive         117.9 ps     78.6 ps      203.8 ps     126.3 ps
-pulse width inactive, noise  0.158        0.143        0.148        0.054
-never floats (min 31.2 uS)   52.9 uS      52.8 uS      35.0 uS      35.0 uS
-off leakage term             0.0022 uS    0.0022 uS    0.030 uS     0.030 uS
-aligned edge, worst offset   4.9 ps       5.1 ps       4.5 ps       4.1 ps
-Vtn, pull-down               0.380 V      0.380 V      0.367 V      0.367 V
-abs(Vtp), pull-up            0.383 V      0.383 V      0.377 V      0.377 V
-============================ ============ ============ ============ ============
+The figures are listed below. Each column is one run at commit e6f421f,
+``signoff sim signoff/stlib.toml protocol_sstfb --corner CORNER --at
+load=LOAD``, on the netlist that signoff extracts from the layout of the
+sizes in section 3.4. Margins are fractions of VDD. sstfb_vtn, sstfb_vtp and
+sstfb_floats_leakage are stretch rows, and the figures marked none have no
+row.
 
-The first sizing failed four rows, and each was fixed at its cause with the
-limits kept. The figures of the first sizing are listed below for
-comparison (runs of 2026-12-22, the same bench before the hold, pulse-width
-and never-floats rows were built, or with them where marked).
+================== ======================= ========== ========== ========== ==========
+figure             row                     tt, least  tt,        ss, least  ss,
+                                                      greatest              greatest
+================== ======================= ========== ========== ========== ==========
+reset_margin       sstfb_reset             0.0167     0.0167     0.0172     0.0172
+fight_ps           sstfb_no_fight          24.3       13.2       49.6       13.5
+swing_margin       sstfb_swing             0.0649     0.0067     0.0663     0.0118
+hold_margin        sstfb_hold              0.289      0.227      0.279      0.126
+pw_active_ps       sstfb_pw_active         82.6       -366.5     144.1      -440.7
+pw_active_up_ps    none                    92.1       56.6       152.1      91.9
+pw_active_noise    sstfb_pw_active_noise   0.240      0.061      0.228      0.012
+aligned_skew_ps    none                    4.9        5.1        4.5        4.1
+pw_inactive_ps     sstfb_pw_inactive       117.9      78.6       203.8      126.3
+pw_inactive_noise  sstfb_pw_inactive_noise 0.158      0.143      0.148      0.054
+floats_us          sstfb_never_floats      52.9       52.8       35.0       35.0
+floats_leakage_us  sstfb_floats_leakage    0.0022     0.0022     0.0296     0.0296
+vtn_v              sstfb_vtn               0.380      0.380      0.367      0.367
+vtp_v              sstfb_vtp               0.383      0.383      0.377      0.377
+inv_lo_v           none                    0.550      0.550      0.483      0.483
+inv_hi_v           none                    0.607      0.607      0.560      0.560
+================== ======================= ========== ========== ========== ==========
 
-========================== ============ ============ ============ ============
-figure, first sizing       tt, least    tt, greatest ss, least    ss, greatest
-========================== ============ ============ ============ ============
-reset margin               -0.0342      -0.0341      -0.0339      -0.0338
-no-fight margin            -29.6 ps     -80.5 ps     -48.9 ps     -174.9 ps
-swing margin               0.0723       0.0036       0.0743       -0.0114
-never floats, 10 mV tables 35.3 uS      35.3 uS      23.3 uS      23.3 uS
-========================== ============ ============ ============ ============
+Every row holds at both corners and loads except sstfb_pw_active at the
+greatest load, which stands on signoff/pending with its figures. The
+pull-up's part holds, and the receiver's pull-down fails on channel R alone.
+That pulse lasts while A is above Vtn and is ended by the receiver's own
+output (S, R, B, S, A), not by the rail that it discharges. The receiver of
+channel R drives the unloaded channel back to the first stage, so its pulse
+lasts 339 to 381 ps at ss and ends with the sender's end of the rail at
+0.19 to 0.30 V, which the sender's hold-low brings to 10% of VDD up to
+441 ps later. The receiver of channel L drives a loaded channel, and its
+pulse of 511 to 640 ps at ss finishes the rail. The reference names the same
+limit of the template, a fixed pulse width of three transitions that bounds
+the load on the output channel ("Theory, Implementations and Applications
+of Single-Track Designs", section 1.2). A pulse timed by the input rail is
+not built.
 
-After reset, S1 dipped to 91.6% of VDD about 135 ps after RN rose. The
-extracted netlist gave RST 1.20 fF of coupling to S1, because S1 ran from
-receiver 1 to XP21 on the Metal2 track beside RST, and S1 is held only by
-its keeper when RST falls. S1 now runs at the height of Metal1 track 7,
-0.64 um from RST, which leaves 0.51 fF, and S1 stays above 96% of VDD.
-With rst-s0 and rst-s1 moved to ground in a copy of the deck, S1 stayed at
-1.19996 V, so those two capacitances were the whole cause. A now sets the
-reset margin, through an undershoot of about 47 mV at tt.
+At the least load, fight_ps and pw_inactive_ps come from the first counted
+transaction on channel R, which follows the initial conditions. The later
+transactions give at least 49.1 ps and 141.2 ps at tt. The figure
+pw_inactive_noise at the least load reads the start of its low interval,
+where the sender's end stands at 10% of VDD by definition, so it measures no
+noise there.
 
-In the first sizing both hand-overs of a rail were races of equal
-transition count. Towards the receiver, the sender's pull-up is ended by
-its NOR and precharge (R, B, S) while the receiver's pull-down is started
-by its evaluation and NAND (L, S, A). Back towards the sender, the
-receiver's pull-down is ended by its own output (S, R, B, S, A) while the
-sender re-arms from the emptied rail (L, B, S). The sizes now skew both
-races. They were chosen by runs of the protocol bench on copies of the
-extracted netlist with the widths scaled, and then drawn, extracted and
-run again for the figures above. A stronger NOR pull-down (wn_rcd) and precharge (wp_pre) end the
-pull-up sooner, a wider NAND pull-down (wn_scd) ends A sooner, and a
-narrower NOR pull-up (wp_rcd) re-arms the sender later. Wider drivers
-(wp_drive, wn_drive) finish the loaded rail within the shorter pulses, and
-a wider hold-high (wp_hold) carries a rail through the hand-over, where A
-rising to its threshold weakens XP13, which set never floats at ss. A wider
-hold-low (wn_hold) keeps the low rail's noise margin at the greatest load.
-The NAND's gate contacts moved to the inner gap rows so that the NAND can
-be drawn up to 0.96 um wide.
+The sizes of section 3.4 serve these rows as follows. Both hand-overs of a
+rail are races of equal transition count, so the sizes skew them. A strong
+NOR pull-down (wn_rcd) and precharge (wp_pre) end the sender's pull-up
+early, a wide NAND pull-down (wn_scd) ends A early, and a narrow NOR pull-up
+(wp_rcd) re-arms the sender late. The drivers (wp_drive, wn_drive) finish a
+loaded rail within these shorter pulses. The hold-high (wp_hold) carries a
+rail through the hand-over, where A rising towards its threshold weakens
+XP13 and XP14, and the least rail conductance falls there (4.43 ns at ss and
+the least load, 6 ps before A passes Vtn). The hold-low (wn_hold) keeps the
+low rail's noise margin at the greatest load.
 
-Pulse width active still fails at the greatest load, for the receiver's
-pull-down only. That pulse lasts while A is past its threshold, about 330 ps
-at ss, and is the receiver's own fixed three-transition loop, timed by its
-output rather than by the rail it discharges. At the greatest load it ends
-with the sender's end of the rail at 0.2 to 0.36 V, and the sender's
-hold-low finishes the fall up to 441 ps later. Sizes that lengthen that
-pulse or speed the pull-down (a wider NAND pull-up, wider drivers) were
-tried on the protocol bench, with the widths scaled in a copy of the
-extracted netlist, and lost the no-fight or the swing row at the greatest
-load. The reference names the same limit of the template, a fixed
-pulse width of three transitions that bounds the load on the output
-channel ("Theory, Implementations and Applications of Single-Track
-Designs", section 1.2).
-A pulse timed by the input rail is not built.
+In the reset copy, S1 of the stage under test sets reset_margin. It dips to
+96.7% of VDD 115 ps (tt) and 205 ps (ss) after RN's release, because RST
+falls while S1 is held by its keeper alone, which is why S1 is routed away
+from RST (section 3.4). With the RST to S0 and S1 capacitances of the
+extracted netlist (0.32 and 0.51 fF) moved to ground in a copy of the run at
+tt and the least load, S1 stays above 1.1999 V. A undershoots by 27 mV at
+tt.
 
-The threshold voltages were compared with the rows of the DC sweep that
-gives them (at 100 nA times W/L, tt, least load, the sizes of section 3.4).
-The NMOS current crosses its target between gate voltages of 0.379 and
-0.380 V and the PMOS's between 0.816 and 0.817 V, which agree with the
-printed 0.380 V and 1.2 V - 0.383 V. One no-fight interval was read from the printed
-waveform (first sizing, tt, least load, the transaction at 2.0 ns) and gave
-+3.7 ps, as the reader did.
+4.5.3 Comparisons
+~~~~~~~~~~~~~~~~~
 
-One pulse width was read from the waveform of a run of the first sizing
-(tt, least load, the first counted pull-up of L0). From the printed
-samples, S0 of the stage before passes VDD - vtp (0.8166 V) upward at
-814.08 ps, and L0 at the stage under test passes 90% of VDD (1.08 V) at
-652.56 ps, so the pulse lasts 161.52 ps past the far end's finish. The
-reader gives 161.52 ps for that pulse. bench/waveform.tcl, at half of the
-highest level, shows the same pulse from 0.590 ns (L0 high) to 0.790 ns (S0
-high again).
+The figures below were each worked out once apart from the reader, from the
+printed rows of the run's waveform files (waves, aligned, thresholds,
+tables) at the worst instant or by a second simulation. Each comparison
+names the column of section 4.5.2 whose run it used, and a crossing time is
+interpolated between the two printed samples on either side of it. A noise
+margin is the printed voltage less the limit of the noise margin, over VDD,
+with the switching points of the same run. The comparisons are listed below.
 
-The coupled bump of a held low rail is the capacitive divider, reduced by
-the rail's holder. It was measured on the reset copy's channel from the
-first to the second stage (first sizing), quiet and held low by the
-sender's hold-low after reset. The rail carries 28.8 fF at tt, 20 fF of it
-the wire and 8.8 fF the two pins, so the divider gives 0.208 V. With the
-source of XN10 disconnected from VSS in a copy of the extracted run, the
-rail has no path to a supply and its bump is 0.201 V, within 2% of the
-divider of that netlist. In place, the hold-low's 140 uS discharges the
-rail with a time constant of 205 ps during the 125 ps ramp, and a
-first-order estimate gives 0.156 V, or 0.161 V with the hold-low's DC
-curve, against 0.163 V simulated. The pins were measured by an AC analysis
-at 1 GHz of one extracted stage at rest, with and without its extracted
-wiring capacitors. The figures of both corners are listed below.
+================== ============ ============ ============ ========== ================================================
+figure             run          bench        worked out   difference worked out from
+================== ============ ============ ============ ========== ================================================
+vtn_v              tt, least    0.379997 V   0.379997 V   0          thresholds rows at 0.379 and 0.380 V, where
+                                                                     idn passes 0.731 uA
+vtp_v              tt, least    0.383155 V   0.383155 V   0          thresholds rows at 0.816 and 0.817 V, where
+                                                                     idp passes 0.808 uA, taken from VDD
+inv_lo_v, inv_hi_v tt, least    0.550100 V,  0.550100 V,  0          thresholds rows where M0 and K0 of the probe
+                                0.607400 V   0.607400 V              stage cross the swept input
+reset_margin       tt, least    0.016723     0.016723     0          least S1 of the reset copy, 1.160068 V at
+                                                                     2.165 ns
+fight_ps           tt, least    24.35 ps     24.35 ps     0          channel R, S1 of the stage under test off at
+                                                                     338.36 ps, A of the stage after on at
+                                                                     362.71 ps
+pw_active_ps       tt, least    82.59 ps     82.59 ps     0          RS1 through 10% of VDD at 3054.38 ps, A of
+                                                                     the stage after off at 3136.98 ps
+pw_active_up_ps    tt, least    92.06 ps     92.06 ps     0          RR1 through 90% of VDD at 1512.70 ps, S1 of
+                                                                     the stage under test off at 1604.77 ps
+swing_margin       tt, greatest 0.0067106    0.0067106    0          highest LS1 of the high phase from 3.398 to
+                                                                     3.770 ns, 1.148053 V at 3.657 ns
+hold_margin        ss, greatest 0.126447     0.126447     0          LR0 at the capture of 7.2540 ns, 0.912546 V,
+                                                                     during an aggressor fall
+pw_inactive_ps     tt, greatest 78.65 ps     78.65 ps     0          RR1 through 90% of VDD at 477.02 ps, A of the
+                                                                     stage after on at 555.67 ps
+pw_active_noise    ss, greatest 0.011790     0.011790     0          highest PRS1 after the pull-down's end at
+                                                                     1.2434 ns, 0.254674 V at 1.3658 ns
+pw_inactive_noise  ss, greatest 0.054453     0.054453     0          highest RR1 at the top of an aggressor rise,
+                                                                     0.208598 V at 4.425 ns
+floats_leakage_us  ss           0.0296064 uS 0.0296064 uS 0          the tables' rows at gate 0 V and at VDD,
+                                                                     scaled by the widths
+floats_leakage_us  ss           0.0296 uS    0.0244 uS    -18%       second simulation of the off devices at their
+                                                                     own widths, abs(Vds) = VDD
+floats_leakage_us  tt           0.0022 uS    0.0019 uS    -11%       the same second simulation at tt
+hold-low, at rest  tt, ss       237.9 uS,    231.9 uS,    +2.6%,     tables against an AC analysis at 1 MHz of one
+                                140.6 uS     136.3 uS     +3.1%      extracted stage, R0 held low
+hold-high, at rest tt, ss       60.9 uS,     66.1 uS,     -7.8%,     tables against the same AC analysis, L0 held
+                                41.9 uS      44.8 uS      -6.5%      high with A low
+================== ============ ============ ============ ========== ================================================
 
-====================================== =============== ===============
-quantity                               tt              ss
-====================================== =============== ===============
-wire, to ground and to the aggressor   15 + 5 fF       15 + 5 fF
-sender pin R0, wiring + devices        1.79 + 3.16 fF  1.81 + 3.17 fF
-receiver pin L0, wiring + devices      1.64 + 2.20 fF  1.64 + 2.22 fF
-total capacitance C                    28.79 fF        28.84 fF
-divider, 5 fF / C times VDD            0.208 V         0.187 V
-bump with XN10 opened, simulated       0.201 V         0.182 V
-divider of the opened netlist          0.197 V         0.178 V
-hold-low conductance at 0 V, AC        140.4 uS        82.0 uS
-time constant C / g                    205 ps          352 ps
-first-order estimate                   0.156 V         0.158 V
-estimate with the hold-low's DC curve  0.161 V         0.164 V
-bump with the holder, simulated        0.163 V         0.166 V
-====================================== =============== ===============
+The tables scale devices 1 um wide, which overstates the leakage of the
+narrower devices (by 35% for the 0.30 um reset devices at ss) and so errs
+high in the leakage term. A second simulation of the extracted devices of
+one rail in their held states, with their junctions, gives 0.0219 uS at ss.
+The second simulations are decks of the kit's devices or of the extracted
+cells of commit e6f421f, run in ngspice at the corner's models, supply and
+temperature.
+
+4.5.4 Coupled bump
+~~~~~~~~~~~~~~~~~~
+
+The coupled bump of a quiet rail held low is the capacitive divider, reduced
+by the rail's holder. It was simulated on one extracted sender and one
+extracted receiver at rest, joined by the greatest load, with the aggressor's
+100 ps edge. With the hold-low holder of R0 (XN10) taken out, the rail has
+no path to a supply, and it starts that run at 0 V. The pins were measured
+by an AC analysis at 1 GHz of one extracted stage at rest, with and without
+its extracted wiring capacitors.
+The netlist is that of the runs of section 4.5.2 (commit e6f421f), and the
+last row is read from the rails of those runs' reset copy at the greatest
+load. The figures of both corners are listed below.
+
+======================================== =============== ===============
+quantity                                 tt              ss
+======================================== =============== ===============
+wire, to ground and to the aggressor     15 + 5 fF       15 + 5 fF
+sender pin R0, wiring + devices          1.78 + 3.72 fF  1.81 + 3.75 fF
+receiver pin L0, wiring + devices        1.61 + 2.56 fF  1.61 + 2.61 fF
+total capacitance C                      29.67 fF        29.78 fF
+divider, 5 fF / C times VDD              0.202 V         0.181 V
+bump with XN10 taken out, simulated      0.204 V         0.184 V
+divider of that netlist                  0.203 V         0.183 V
+hold-low conductance at 0 V, AC          231.9 uS        136.3 uS
+time constant C / g                      128 ps          218 ps
+first-order estimate                     0.129 V         0.138 V
+bump with the holder, simulated          0.134 V         0.143 V
+bump in the bench's reset copy           0.135 V         0.144 V
+======================================== =============== ===============
+
+With this C and the divider's bump, the least value of sstfb_never_floats
+comes to 31.35 uS at tt and 31.37 uS at ss, 0.5% above the row's value,
+whose comment in signoff/stlib.toml takes C as 28.8 fF. Every floats_us of
+section 4.5.2 lies above both.
 
 5 Routed block
 ==============
