@@ -698,9 +698,9 @@ pull-up's part holds, and the receiver's pull-down fails on channel R alone.
 That pulse lasts while A is above Vtn and is ended by the receiver's own
 output (S, R, B, S, A), not by the rail that it discharges. The receiver of
 channel R drives the unloaded channel back to the first stage, so its pulse
-lasts 339 to 381 ps at ss and ends with the sender's end of the rail at
-0.19 to 0.30 V, which the sender's hold-low brings to 10% of VDD up to
-441 ps later. The receiver of channel L drives a loaded channel, and its
+lasts 339 to 381 ps at ss. In five of its six transactions it ends with the
+sender's end of the rail at 0.19 to 0.30 V, and the sender's hold-low
+finishes the swing up to 441 ps later. The receiver of channel L drives a loaded channel, and its
 pulse of 511 to 640 ps at ss finishes the rail. The reference names the same
 limit of the template, a fixed pulse width of three transitions that bounds
 the load on the output channel ("Theory, Implementations and Applications
@@ -711,8 +711,8 @@ At the least load, fight_ps and pw_inactive_ps come from the first counted
 transaction on channel R, which follows the initial conditions. The later
 transactions give at least 49.1 ps and 141.2 ps at tt. The figure
 pw_inactive_noise at the least load reads the start of its low interval,
-where the sender's end stands at 10% of VDD by definition, so it measures no
-noise there.
+where the sender's end has just finished its swing by definition, so it
+measures no noise there.
 
 The sizes of section 3.4 serve these rows as follows. Both hand-overs of a
 rail are races of equal transition count, so the sizes skew them. A strong
