@@ -820,9 +820,8 @@ bump in the bench's reset copy           0.135 V         0.144 V
 ======================================== =============== ===============
 
 With this C and the divider's bump, the least value of sstfb_never_floats
-comes to 31.35 uS at tt and 31.37 uS at ss, 0.5% above the row's value,
-whose comment in signoff/stlib.toml takes C as 28.8 fF. Every floats_us of
-section 4.5.2 lies above both.
+comes to 31.35 uS at tt and 31.37 uS at ss, and the row takes 31.4 uS. Every
+floats_us of section 4.5.2 lies above it.
 
 5 Routed block
 ==============
