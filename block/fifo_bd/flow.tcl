@@ -9,6 +9,8 @@ namespace eval flow {
         "PDK_ROOT must name the folder that holds the kit."
     } \n]
 
+    variable kit          ihp-sg13g2
+
     # floorplan, in microns
     variable top          fifo_bd
     variable site         CoreSite
@@ -65,8 +67,24 @@ proc flow::ceiling {value step} {
     return [expr {ceil($value / $step - 1e-9) * $step}]
 }
 
+# The kit is refused before PDK_ROOT is read, so that a wrong KIT is named
+# even where PDK_ROOT is unset.
+proc flow::check_kit {} {
+    variable kit
+    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
+        puts stderr "flow: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+        exit 2
+    }
+    set pdk [argument PDK_ROOT]
+    if {![file isdirectory [file join $pdk $kit]]} {
+        puts stderr "flow: PDK_ROOT ($pdk) does not hold $kit"
+        exit 2
+    }
+}
+
 proc flow::kit_file {kind name} {
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell $kind $name]
+    variable kit
+    return [file join [argument PDK_ROOT] $kit libs.ref sg13g2_stdcell $kind $name]
 }
 
 proc flow::site_height {name} {
@@ -121,6 +139,42 @@ proc flow::summary {block logic units} {
     puts [format "flow: utilisation %.3f (logic and taps over the core)" $used]
     puts "flow: core [box $core_rect $units], die [box [$block getDieArea] $units]"
     puts "flow: $markers detailed-route violations"
+}
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+proc flow::check_core {block} {
+    variable pitch_x
+    variable pitch_y
+    set units [$block getDbUnitsPerMicron]
+    set origin [$block getCoreArea]
+    if {[$origin xMin] % round($pitch_x * $units) || [$origin yMin] % round($pitch_y * $units)} {
+        error "the core starts at [$origin xMin] [$origin yMin] database units, off the $pitch_x by $pitch_y um track grid"
+    }
+}
+
+# Unplaced instances are named here first, because check_placement fails
+# them only by count.
+proc flow::check_placed {block} {
+    variable row_cells
+    set unplaced {}
+    foreach instance [$block getInsts] {
+        if {![$instance isPlaced]} {
+            lappend unplaced [$instance getName]
+        }
+    }
+    if {[llength $unplaced]} {
+        set count [llength $unplaced]
+        error "$count [expr {$count == 1 ? {instance} : {instances}}] not placed: [join [lrange [lsort $unplaced] 0 9] {, }]"
+    }
+    check_placement
+    foreach cell $row_cells {
+        if {![llength [instances_of $block $cell]]} {
+            error "no instance of $cell was placed"
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -236,7 +290,7 @@ proc flow::main {} {
     variable driver
     variable load
 
-    argument PDK_ROOT
+    check_kit
     set verilog [argument ST_VERILOG]
     set lefs    [argument ST_LEFS]
     set libs    [argument ST_LIBS]
@@ -269,10 +323,7 @@ proc flow::main {} {
     set core [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
     set die [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]]
     initialize_floorplan -site $site -die_area $die -core_area $core
-    set origin [$block getCoreArea]
-    if {[$origin xMin] % round($pitch_x * $units) || [$origin yMin] % round($pitch_y * $units)} {
-        error "the core starts at [$origin xMin] [$origin yMin] database units, off the $pitch_x by $pitch_y um track grid"
-    }
+    check_core $block
     foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
         make_tracks $layer -x_offset 0 -x_pitch $pitch_x -y_offset 0 -y_pitch $pitch_y
     }
@@ -300,12 +351,7 @@ proc flow::main {} {
     detailed_placement
     filler_placement $fillers
     global_connect
-    check_placement
-    foreach cell $row_cells {
-        if {![llength [instances_of $block $cell]]} {
-            error "no instance of $cell was placed"
-        }
-    }
+    check_placed $block
 
     # routing
     set_routing_layers -signal Metal2-Metal5
@@ -344,7 +390,11 @@ proc flow::main {} {
     puts "flow: loop arcs timed in $passes passes"
 }
 
-if {[catch {flow::main} message]} {
-    puts stderr "flow: $message"
-    exit 1
+# A test sets ::flow::procs_only before it sources the file, to call the
+# procs on a design of its own.
+if {![info exists ::flow::procs_only]} {
+    if {[catch {flow::main} message]} {
+        puts stderr "flow: $message"
+        exit 1
+    }
 }
