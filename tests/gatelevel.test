@@ -36,19 +36,29 @@ proc judge {name} {
 }
 
 # Run the runner on a netlist and return its exit status and output. The
-# option -path replaces PATH for this run, and -sdf is handed on.
+# option -path replaces PATH for this run, -kit and -pdk replace KIT and
+# PDK_ROOT (an empty value unsets it), and -sdf is handed on.
 proc run {netlist args} {
-    set path $::env(PATH)
+    set environment [dict create PATH $::env(PATH) PDK_ROOT $::pdk KIT ihp-sg13g2]
     set extra {}
     foreach {option value} $args {
         switch -- $option {
-            -path { set path $value }
+            -path { dict set environment PATH $value }
+            -kit  { dict set environment KIT $value }
+            -pdk  { dict set environment PDK_ROOT $value }
             -sdf  { lappend extra -sdf $value }
+            default { error "run: unknown option $option" }
+        }
+    }
+    set command [list env -u KIT -u PDK_ROOT]
+    dict for {name value} $environment {
+        if {$value ne ""} {
+            lappend command $name=$value
         }
     }
     set log [file join $::scratch run.log]
     set status 0
-    if {[catch {exec env PATH=$path PDK_ROOT=$::pdk KIT=ihp-sg13g2 $::tclsh $::runner \
+    if {[catch {exec {*}$command $::tclsh $::runner \
             -netlist $netlist -cells [file join $::root verilog st_cells.v] \
             -work [file join $::scratch work] {*}$extra >& $log} message options]} {
         lassign [dict get $options -errorcode] kind pid code
@@ -124,6 +134,35 @@ test gatelevel-1.14 {any other SDF message} -body {
     gatelevel::judge "SDF ERROR: $sdf:9: Chosen value not defined.\n$pass_line" $kitfile $sdf
 } -returnCodes error -result "simulator printed: SDF ERROR: $sdf:9: Chosen value not defined."
 
+test gatelevel-1.15 {a burst one short of its count} -body {
+    gatelevel::judge "RESULT bytes=64 errors=0 timeout=0 peak=2 burst=31 cycle_ns=2.170 end_ns=791.1" $kitfile
+} -returnCodes error -result {31 bytes of 32 received at full rate}
+
+test gatelevel-1.16 {a peak of one byte} -body {
+    gatelevel::judge "RESULT bytes=64 errors=0 timeout=0 peak=1 burst=32 cycle_ns=2.170 end_ns=791.1" $kitfile
+} -returnCodes error -result {never more than 1 byte held, so the FIFO was not filled}
+
+test gatelevel-1.17 {a cycle of zero} -body {
+    list [catch {gatelevel::judge "RESULT bytes=64 errors=0 timeout=0 peak=2 burst=32 cycle_ns=0 end_ns=791.1" $kitfile} zero] $zero \
+         [catch {gatelevel::judge "RESULT bytes=64 errors=0 timeout=0 peak=2 burst=32 cycle_ns=0.000 end_ns=791.1" $kitfile} zeros] $zeros
+} -result {1 {no cycle time measured} 1 {no cycle time measured}}
+
+test gatelevel-1.18 {the least cycle that is measured} -body {
+    dict get [gatelevel::judge "RESULT bytes=64 errors=0 timeout=0 peak=2 burst=32 cycle_ns=0.001 end_ns=791.1" $kitfile] cycle_ns
+} -result 0.001
+
+test gatelevel-1.19 {two RESULT lines, even two passing ones} -body {
+    gatelevel::judge "$pass_line\n$pass_line" $kitfile
+} -returnCodes error -result {2 RESULT lines}
+
+test gatelevel-1.20 {a RESULT line with an unknown key} -body {
+    gatelevel::judge "$pass_line stalls=0" $kitfile
+} -returnCodes error -result "RESULT line cannot be read: $pass_line stalls=0"
+
+test gatelevel-1.21 {a count with a fraction} -body {
+    gatelevel::judge "RESULT bytes=64.0 errors=0 timeout=0 peak=2 burst=32 cycle_ns=2.170 end_ns=791.1" $kitfile
+} -returnCodes error -match glob -result {RESULT line holds bytes '64.0', not a number: *}
+
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
@@ -150,6 +189,51 @@ test gatelevel-2.5 {a missing SDF} -body {
     exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
     run [file join $scratch fifo_bd.v] -sdf [file join $scratch routed.sdf]
 } -match glob -result {1 {gatelevel: FAIL fifo_bd.v: no SDF */routed.sdf}}
+
+# Stand-ins for the simulator come first on PATH. The netlist need not
+# exist for them, but the runner looks for it first.
+proc standin {folder} {
+    return [file join $::cases $folder]:$::env(PATH)
+}
+
+test gatelevel-2.6 {iverilog exits with a fault after a passing line} -body {
+    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    run [file join $scratch fifo_bd.v] -path [standin iverilog_fails]
+} -result {1 {gatelevel: FAIL fifo_bd.v: iverilog exited with status 1: RESULT bytes=64 errors=0 timeout=0 peak=2 burst=32 cycle_ns=2.170 end_ns=791.1}}
+
+test gatelevel-2.7 {iverilog exits with a fault and no message} -body {
+    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    run [file join $scratch fifo_bd.v] -path [standin iverilog_silent]
+} -result {1 {gatelevel: FAIL fifo_bd.v: iverilog exited with status 1 without a message}}
+
+test gatelevel-2.8 {vvp exits with a fault after a passing line} -body {
+    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    run [file join $scratch fifo_bd.v] -path [standin vvp_fails]
+} -result {1 {gatelevel: FAIL fifo_bd.v: vvp exited with status 1}}
+
+# ----------------------------------------------------------------------------
+# Kit and PDK_ROOT
+# ----------------------------------------------------------------------------
+
+test gatelevel-3.1 {a kit other than ihp-sg13g2} -body {
+    run [file join $cases latch_enable.v] -kit nokit
+} -result {2 {gatelevel: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}
+
+test gatelevel-3.2 {a kit other than ihp-sg13g2 with PDK_ROOT unset} -body {
+    run [file join $cases latch_enable.v] -kit nokit -pdk ""
+} -result {2 {gatelevel: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}
+
+test gatelevel-3.3 {PDK_ROOT not set} -body {
+    run [file join $cases latch_enable.v] -pdk ""
+} -result {2 {gatelevel: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}
+
+test gatelevel-3.4 {PDK_ROOT without the kit} -body {
+    run [file join $cases latch_enable.v] -pdk $cases
+} -result [list 1 "gatelevel: FAIL latch_enable.v: PDK_ROOT ($cases) does not hold ihp-sg13g2"]
+
+test gatelevel-3.5 {KIT unset means ihp-sg13g2} -body {
+    run [file join $scratch routed.v] -kit ""
+} -match glob -result {1 {gatelevel: FAIL routed.v: no netlist */routed.v}}
 
 # ----------------------------------------------------------------------------
 # Clean-up

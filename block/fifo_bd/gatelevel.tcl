@@ -136,7 +136,7 @@ proc gatelevel::judge {text kitfile {sdf ""}} {
         error "$received bytes of $burst received at full rate"
     }
     if {$peak < $filled} {
-        error "never more than $peak bytes held, so the FIFO was not filled"
+        error "never more than $peak [expr {$peak == 1 ? {byte} : {bytes}}] held, so the FIFO was not filled"
     }
     if {[dict get $values cycle_ns] <= 0} {
         error "no cycle time measured"
@@ -172,15 +172,23 @@ proc gatelevel::simulate {netlist cells kitfiles work kitfile {sdf ""}} {
     if {$sdf ne ""} {
         lappend options -ginterconnect -Tmax "-DSDF_FILE=\"$sdf\""
     }
-    set status [catch {exec iverilog {*}$options -o $image -s $top {*}$sources 2>@1} compiled]
+    set status [catch {exec iverilog {*}$options -o $image -s $top {*}$sources 2>@1} compiled options]
     if {$status} {
         write_log $log $compiled
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "iverilog did not run: $compiled"
+        }
+
+        # Tcl adds its own line when the output came on stdout alone
+        set compiled [regsub {\n?child process exited abnormally$} $compiled ""]
+        set failed "iverilog exited with status [lindex $code 2]"
         foreach line [split $compiled \n] {
             if {$line ne "" && ![known $line $kitfile]} {
-                error "iverilog failed: $line"
+                error "$failed: $line"
             }
         }
-        error "iverilog failed without a message"
+        error "$failed without a message"
     }
 
     set status [catch {exec vvp -n $image 2>@1} simulated options]
@@ -231,19 +239,28 @@ proc gatelevel::main {argv} {
     }
     set name [file tail $netlist]
 
+    # The kit is refused before PDK_ROOT is read, so that a wrong KIT is
+    # named even where PDK_ROOT is unset.
+    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
+        puts stderr "gatelevel: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+        return 2
+    }
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
+        puts stderr "gatelevel: PDK_ROOT is not set; it must name the folder that holds $kit"
+        return 2
+    }
+    set pdk [string trim $::env(PDK_ROOT)]
+
     if {[catch {
         foreach tool {iverilog vvp} {
             if {[auto_execok $tool] eq ""} {
                 error "$tool is not on PATH"
             }
         }
-        if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
-            error "kit '$::env(KIT)' is not supported; the block is built on $kit"
+        if {![file isdirectory [file join $pdk $kit]]} {
+            error "PDK_ROOT ($pdk) does not hold $kit"
         }
-        if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
-            error "PDK_ROOT does not hold $kit"
-        }
-        set folder [file join $::env(PDK_ROOT) $kit libs.ref sg13g2_stdcell verilog]
+        set folder [file join $pdk $kit libs.ref sg13g2_stdcell verilog]
         set kitfile [file join $folder sg13g2_stdcell.v]
         set kitfiles [list $kitfile [file join $folder sg13g2_udp.v]]
         foreach {what file} [list netlist $netlist "cell Verilog" $cells \
