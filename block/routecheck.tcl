@@ -7,6 +7,7 @@ namespace eval routecheck {
         "usage: ST_ODB=ROUTED.odb ST_DRC=REPORT.rpt openroad -no_init -no_splash -exit block/routecheck.tcl"
         "ST_DRC is the report that detailed_route -output_drc wrote for the same run."
     } \n]
+    variable kit ihp-sg13g2
     variable failures {}
 }
 
@@ -145,7 +146,12 @@ proc routecheck::refuse {message} {
 
 proc routecheck::main {} {
     variable failures
+    variable kit
 
+    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
+        puts stderr "routecheck: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+        return 2
+    }
     foreach name {ST_ODB ST_DRC} {
         if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
             refuse "$name is not set"

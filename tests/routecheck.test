@@ -45,11 +45,12 @@ proc run_check {database report args} {
         switch -- $option {
             -odb   { dict set environment ST_ODB $value }
             -drc   { dict set environment ST_DRC $value }
+            -kit   { dict set environment KIT $value }
             -unset { dict unset environment $value }
             default { error "run_check: unknown option $option" }
         }
     }
-    set command [list env -u ST_ODB -u ST_DRC]
+    set command [list env -u ST_ODB -u ST_DRC -u KIT]
     dict for {name value} $environment {
         lappend command $name=$value
     }
@@ -76,11 +77,11 @@ proc failures {} {
 # after it, and after it with one pin's access points removed.
 lassign [run_command [list env PDK_ROOT=$pdk ST_OUT=$scratch \
     openroad -no_init -no_splash -exit [file join $cases build.tcl]]] built build_lines
-set databases {unrouted.odb clean.odb unreachable.odb clean.rpt}
+set databases {unrouted.odb clean.odb unreachable.odb clean.rpt noblock.odb nosignal.odb}
 
 test routecheck-0.1 {case databases built} -body {
     list $built [lmap name $databases {file exists [file join $scratch $name]}]
-} -result {0 {1 1 1 1}}
+} -result {0 {1 1 1 1 1 1}}
 
 # ----------------------------------------------------------------------------
 # Violations
@@ -117,6 +118,16 @@ test routecheck-2.2 {database from before detailed routing fails} -body {
     list {*}[outcome {: no DRC markers, so detailed_route did not finish on it$} unrouted.odb zero_violations.rpt] \
          [failures]
 } -result {1 {routecheck: FAIL, 0 violations, 4 signal pins checked, 5 failed} 1 5}
+
+test routecheck-2.3 {database with no block fails} -body {
+    list {*}[outcome {^FAIL database .*noblock\.odb: no block$} noblock.odb zero_violations.rpt] \
+         [failures]
+} -result {1 {routecheck: FAIL, 0 violations, 0 signal pins checked, 1 failed} 1 1}
+
+test routecheck-2.4 {block with no pin on a signal net fails} -body {
+    list {*}[outcome {^FAIL database .*nosignal\.odb: no instance pin on a signal net$} nosignal.odb zero_violations.rpt] \
+         [failures]
+} -result {1 {routecheck: FAIL, 0 violations, 0 signal pins checked, 1 failed} 1 1}
 
 # ----------------------------------------------------------------------------
 # Unreadable input
@@ -162,6 +173,15 @@ test routecheck-3.9 {run by tclsh instead of OpenROAD} -body {
     list [lindex [run_command [list [info nameofexecutable] $script]] 0] \
          [expr {[lsearch -regexp $::lines {must run under it}] >= 0}]
 } -result {2 1}
+
+test routecheck-3.10 {a kit other than ihp-sg13g2} -body {
+    lassign [run_check clean.odb zero_violations.rpt -kit nokit] status lines
+    list $status $lines
+} -result {2 {{routecheck: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}}
+
+test routecheck-3.11 {the kit named ihp-sg13g2 passes} -body {
+    lindex [run_check clean.odb zero_violations.rpt -kit ihp-sg13g2] 0
+} -result 0
 
 # ----------------------------------------------------------------------------
 # Report reader

@@ -12,6 +12,8 @@ set_thread_count 1
 read_lef [file join $kit sg13g2_tech.lef]
 read_lef [file join $kit sg13g2_stdcell.lef]
 read_lef [file join $here cells.lef]
+write_db [file join $out noblock.odb]
+
 read_verilog [file join $here case.v]
 link_design case_top
 
@@ -34,3 +36,11 @@ write_db [file join $out clean.odb]
 set pin [[[ord::get_db_block] findInst load] findITerm A]
 $pin clearPrefAccessPoints
 write_db [file join $out unreachable.odb]
+
+# the routed case with its signal nets removed, so no pin is on one
+foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] eq "SIGNAL"} {
+        odb::dbNet_destroy $net
+    }
+}
+write_db [file join $out nosignal.odb]
