@@ -123,6 +123,15 @@ test pincheck-2.4 {Metal2 on the edge track} -body {
     outcome {^FAIL case_inv/A: Metal2 .* on track i=0, outside} m2_edge.lef
 } -result [list 1 $fail1 1]
 
+test pincheck-2.5 {Metal2 on the last interior track} -body {
+    outcome {^PASS case_inv/A: Via1 pad at i=2 k=3, Metal2 on i=2$} -v m2_last.lef
+} -result [list 0 $pass1 1]
+
+test pincheck-2.6 {Metal2 on the track one past the last} -body {
+    outcome {^FAIL case_inv/A: Metal2 RECT 1\.82 0\.9 2\.02 1\.62 is on track i=4, outside the interior tracks i=1\.\.3$} \
+        m2_past_last.lef
+} -result [list 1 $fail1 1]
+
 # ----------------------------------------------------------------------------
 # Via1 pad on Metal1
 # ----------------------------------------------------------------------------
@@ -268,8 +277,8 @@ test pincheck-5.12 {no cell list} -body {
 } -result 2
 
 test pincheck-5.13 {PDK_ROOT not set} -body {
-    lindex [run_check -unset PDK_ROOT good_k2.lef] 0
-} -result 2
+    run_check -unset PDK_ROOT good_k2.lef
+} -result {2 {{pincheck: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}}
 
 test pincheck-5.14 {PDK_ROOT without the kit} -body {
     list {*}[outcome {^ERROR .*sg13g2_tech\.lef: OpenROAD did not read the kit's technology LEF} \
@@ -278,8 +287,19 @@ test pincheck-5.14 {PDK_ROOT without the kit} -body {
 } -result [list 1 $error 1 1]
 
 test pincheck-5.15 {a kit other than ihp-sg13g2} -body {
-    list [lindex [run_check -set KIT nokit good_k2.lef] 0] [said {kit 'nokit' is not supported}]
-} -result {2 1}
+    run_check -set KIT nokit good_k2.lef
+} -result {2 {{pincheck: kit 'nokit' is not supported; the slices are drawn for ihp-sg13g2 only}}}
+
+test pincheck-5.18 {a kit other than ihp-sg13g2 with PDK_ROOT and the files unset} -body {
+    run_check -set KIT nokit -unset PDK_ROOT -unset ST_CELLS
+} -result {2 {{pincheck: kit 'nokit' is not supported; the slices are drawn for ihp-sg13g2 only}}}
+
+test pincheck-5.19 {the pin check through make names the kit} -body {
+    lassign [run_command [list env KIT=nokit PDK_ROOT=$pdk make --no-print-directory -C $root -o build/lef/st_c2_1.lef \
+        -o build/lef/st_ac2_1.lef -o build/lef/st_tap_1.lef -o build/lef/st_fill_1.lef -o build/lef/st_sstfb_1.lef \
+        pincheck]] status lines
+    list [expr {$status != 0}] [lsearch -inline -all -glob $lines pincheck:*]
+} -result {1 {{pincheck: kit 'nokit' is not supported; the slices are drawn for ihp-sg13g2 only}}}
 
 test pincheck-5.16 {the same file name twice} -body {
     outcome {^ERROR .*good_k2\.lef: a LEF named good_k2 was read already} good_k2.lef good_k2.lef
