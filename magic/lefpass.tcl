@@ -88,7 +88,10 @@ proc lefpass::run {path cell} {
     }
     lassign $size width height
     set sites [expr {round($width / $::plan::site_width)}]
-    if {abs($sites * $::plan::site_width - $width) > 1e-6 || $sites < 1} {
+    if {$sites < 1} {
+        error "width $width is less than one site"
+    }
+    if {abs($sites * $::plan::site_width - $width) > 1e-6} {
         error "width $width is not a whole number of sites"
     }
     if {abs($height - $::plan::height) > 1e-6} {
