@@ -75,7 +75,7 @@ proc flow_environment {out} {
 
 # One run for the file, on the generated netlist and the committed views.
 set full [file join $scratch full]
-exec [info nameofexecutable] [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+exec env -u KIT [info nameofexecutable] [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
 lassign [run_openroad [file join $cases run.tcl] [flow_environment $full]] full_status full_lines
 
 test flow-1.1 {the block is placed and routed without violations} -body {

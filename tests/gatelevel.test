@@ -177,7 +177,7 @@ test gatelevel-2.2 {a missing netlist} -body {
 } -match glob -result {1 {gatelevel: FAIL routed.v: no netlist */routed.v}}
 
 test gatelevel-2.3 {the generated netlist passes} -body {
-    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    exec env -u KIT $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
     run [file join $scratch fifo_bd.v]
 } -match glob -result {0 {gatelevel: PASS fifo_bd.v: 64 bytes in order *}}
 
@@ -186,7 +186,7 @@ test gatelevel-2.4 {a latch gated by the next stage fails on its data} -body {
 } -match glob -result {1 {gatelevel: FAIL latch_enable.v: errors=* (bench: * byte * read *, sent *)}}
 
 test gatelevel-2.5 {a missing SDF} -body {
-    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    exec env -u KIT $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
     run [file join $scratch fifo_bd.v] -sdf [file join $scratch routed.sdf]
 } -match glob -result {1 {gatelevel: FAIL fifo_bd.v: no SDF */routed.sdf}}
 
@@ -197,17 +197,17 @@ proc standin {folder} {
 }
 
 test gatelevel-2.6 {iverilog exits with a fault after a passing line} -body {
-    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    exec env -u KIT $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
     run [file join $scratch fifo_bd.v] -path [standin iverilog_fails]
 } -result {1 {gatelevel: FAIL fifo_bd.v: iverilog exited with status 1: RESULT bytes=64 errors=0 timeout=0 peak=2 burst=32 cycle_ns=2.170 end_ns=791.1}}
 
 test gatelevel-2.7 {iverilog exits with a fault and no message} -body {
-    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    exec env -u KIT $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
     run [file join $scratch fifo_bd.v] -path [standin iverilog_silent]
 } -result {1 {gatelevel: FAIL fifo_bd.v: iverilog exited with status 1 without a message}}
 
 test gatelevel-2.8 {vvp exits with a fault after a passing line} -body {
-    exec $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
+    exec env -u KIT $tclsh [file join $root block fifo_bd generate.tcl] [file join $scratch fifo_bd.v]
     run [file join $scratch fifo_bd.v] -path [standin vvp_fails]
 } -result {1 {gatelevel: FAIL fifo_bd.v: vvp exited with status 1}}
 

@@ -4,6 +4,7 @@
 # tclsh block/fifo_bd/generate.tcl OUT.v [WIDTH DEPTH]
 
 namespace eval fifo {
+    variable kit   ihp-sg13g2
     variable width 8
     variable depth 4
     variable ring  9
@@ -113,9 +114,14 @@ proc fifo::netlist {width depth} {
 # ----------------------------------------------------------------------------
 
 proc fifo::main {argv} {
+    variable kit
     variable width
     variable depth
 
+    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
+        puts stderr "generate: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+        exit 2
+    }
     if {[llength $argv] ni {1 3}} {
         puts stderr "generate: usage: tclsh block/fifo_bd/generate.tcl OUT.v \[WIDTH DEPTH\]"
         exit 2
