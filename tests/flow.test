@@ -207,7 +207,7 @@ test flow-5.3 {PDK_ROOT not set} -body {
     dict unset environment PDK_ROOT
     lassign [run_openroad $flow $environment] status lines
     list $status [lsearch -inline -all -glob $lines {flow: *}]
-} -result {2 {{flow: PDK_ROOT is not set}}}
+} -result {2 {{flow: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}}
 
 test flow-5.4 {PDK_ROOT without the kit} -body {
     set environment [flow_environment [file join $scratch empty]]

@@ -6,7 +6,6 @@ namespace eval flow {
     variable usage [join {
         "usage: ST_VERILOG=FILE.v ST_LEFS=\"FILE.lef ...\" ST_LIBS=\"FILE.lib ...\" ST_OUT=DIR"
         "       openroad -no_init -no_splash -exit block/fifo_bd/flow.tcl"
-        "PDK_ROOT must name the folder that holds the kit."
     } \n]
 
     variable kit          ihp-sg13g2
@@ -75,7 +74,11 @@ proc flow::check_kit {} {
         puts stderr "flow: kit '$::env(KIT)' is not supported; the block is built on $kit only"
         exit 2
     }
-    set pdk [argument PDK_ROOT]
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
+        puts stderr "flow: PDK_ROOT is not set; it must name the folder that holds $kit"
+        exit 2
+    }
+    set pdk [string trim $::env(PDK_ROOT)]
     if {![file isdirectory [file join $pdk $kit]]} {
         puts stderr "flow: PDK_ROOT ($pdk) does not hold $kit"
         exit 2
@@ -84,7 +87,7 @@ proc flow::check_kit {} {
 
 proc flow::kit_file {kind name} {
     variable kit
-    return [file join [argument PDK_ROOT] $kit libs.ref sg13g2_stdcell $kind $name]
+    return [file join [string trim $::env(PDK_ROOT)] $kit libs.ref sg13g2_stdcell $kind $name]
 }
 
 proc flow::site_height {name} {
