@@ -287,7 +287,6 @@ proc flow::main {} {
     variable tap_master
     variable tap_distance
     variable fillers
-    variable row_cells
     variable seed
     variable threads
     variable driver
