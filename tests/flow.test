@@ -79,7 +79,6 @@ exec env -u KIT [info nameofexecutable] [file join $root block fifo_bd generate.
 lassign [run_openroad [file join $cases run.tcl] [flow_environment $full]] full_status full_lines
 
 test flow-1.1 {the block is placed and routed without violations} -body {
-    set ::lines $full_lines
     list $full_status [lsearch -inline -all -glob $full_lines {flow: * violations}] \
          [lmap name {routed.odb routed.def routed.v routed.sdf drc.rpt} {file exists [file join $full $name]}]
 } -result {0 {{flow: 0 detailed-route violations}} {1 1 1 1 1}}
@@ -111,6 +110,7 @@ test flow-1.4 {Metal1 followpins are as wide as every placed cell's rails} -body
 
 test flow-1.5 {no zero delay on any cell arc of the block's SDF} -body {
     lassign [sdf_arcs [file join $full routed.v] fifo_bd [file join $full routed.sdf]] last zero
+    set checked 0
     list [regexp {^arcs: ([0-9]+) checked, 0 zero$} $last -> checked] [expr {$checked > 300}] $zero
 } -result {1 1 {}}
 
