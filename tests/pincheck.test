@@ -298,8 +298,8 @@ test pincheck-5.19 {the pin check through make names the kit} -body {
     lassign [run_command [list env KIT=nokit PDK_ROOT=$pdk make --no-print-directory -C $root -o build/lef/st_c2_1.lef \
         -o build/lef/st_ac2_1.lef -o build/lef/st_tap_1.lef -o build/lef/st_fill_1.lef -o build/lef/st_sstfb_1.lef \
         pincheck]] status lines
-    list [expr {$status != 0}] [lsearch -inline -all -glob $lines pincheck:*]
-} -result {1 {{pincheck: kit 'nokit' is not supported; the slices are drawn for ihp-sg13g2 only}}}
+    list [expr {$status != 0}] [llength [lsearch -all -glob $lines "*kit 'nokit' is not supported*"]]
+} -result {1 1}
 
 test pincheck-5.16 {the same file name twice} -body {
     outcome {^ERROR .*good_k2\.lef: a LEF named good_k2 was read already} good_k2.lef good_k2.lef

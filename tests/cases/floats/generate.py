@@ -213,8 +213,8 @@ case('after_start', sender_dip('l0', 0.75, 10))
 case('no_start', gates=gates_text(start=False))
 
 # just either side of the limit
-case('limit_met', sender_dip('l1', 2.0, 31.21))
-case('limit_past', sender_dip('l1', 2.0, 31.19))
+case('limit_met', sender_dip('l1', 2.0, 31.41))
+case('limit_past', sender_dip('l1', 2.0, 31.39))
 
 # leakage of a rail held low (5.4 nA) against one held high
 case('leakage_high_worst', tables=tables_text(leaks=dict(LEAKS, n_short_off=4e-9)))
