@@ -375,17 +375,17 @@ on a rising output, the load's CV\ :sup:`2`.
 
 The maximum time step of 10 ps was chosen from a comparison with a 1 ps
 step on the whole table of one arc, the fall of st_c2_1's Y from A with B
-low (``tclsh char/stepcheck.tcl st_c2_1 1 tt``, and ``ss``, run on
-2026-12-22). The greatest differences are given below. The 1 ps runs took
-eight times as long.
+low (``tclsh char/stepcheck.tcl st_c2_1 1 tt``, and ``ss``, run at commit
+86b33e1 on two cores). The greatest differences are given below. The 1 ps
+runs took eight times as long.
 
 ====== ===================== ===================== ==================
 corner delay, greatest diff  slew, greatest diff   ngspice time
 ====== ===================== ===================== ==================
-tt     1.24 ps (18.6 ps, 1   0.70 ps (1263 ps,     3.5 s against
-       fF, of 195 ps)        1 fF, of 61 ps)       28.8 s
-ss     1.00 ps (18.6 ps, 1   0.52 ps (96.6 ps,     3.5 s against
-       fF, of 265 ps)        1 fF, of 79 ps)       28.9 s
+tt     1.24 ps (18.6 ps, 1   0.70 ps (1263 ps,     3.1 s against
+       fF, of 195 ps)        1 fF, of 61 ps)       27.2 s
+ss     1.00 ps (18.6 ps, 1   0.52 ps (96.6 ps,     3.2 s against
+       fF, of 265 ps)        1 fF, of 79 ps)       26.4 s
 ====== ===================== ===================== ==================
 
 4.2 State in Liberty
@@ -424,9 +424,10 @@ a model of the cell. Section 7 gives the limitation that follows.
 4.3 Figures
 -----------
 
-The figures below come from the characterisation run of 2026-12-22
-(``make all``, which runs ``tclsh char/characterise.tcl st_c2_1 st_ac2_1``)
-and were read from the committed libraries with OpenSTA. Delay and slew are
+The figures below come from the characterisation of ``make all`` (which
+runs ``tclsh char/characterise.tcl st_c2_1 st_ac2_1``) at commit 86b33e1,
+whose libraries equal the committed ones byte for byte, and were read from
+them with OpenSTA. Delay and slew are
 given at 96.6 ps input slew and 23.4 fF load, which is also the point of the
 Verilog specify delays.
 
@@ -884,9 +885,9 @@ Metal4 and Metal5 ring for the supplies. Taps are placed 26 um apart in a
 row and staggered between rows, so a well has a tie every 13 um, well
 within the kit's 20 um latch-up distance, and the 24 um of st_sstfb_1 fit
 between two taps. The detailed router runs with seed 1 on two threads, and
-two runs give the same DEF. The figures below come from the run of
-2026-12-22 (``make block`` and ``make routecheck``), printed by the flow
-and by the route check.
+two runs give the same DEF. The figures below come from ``make block`` and
+``make routecheck`` at commit 86b33e1 on two cores, printed by the flow, by
+the detailed router's wire-length table in flow.log and by the route check.
 
 ========================== ==============================================
 figure                     value
@@ -896,10 +897,11 @@ instances                  314: 66 logic (9 of them st_sstfb_1), 38
 core                       61.44 x 64.26 um (3948.1 um2)
 die                        76.80 x 79.38 um (6096.4 um2)
 utilisation                0.556 (logic and taps over the core)
-wire length                1506 um
+wire length                1506 um: 522 on Metal2, 787 on Metal3, 197 on
+                           Metal4
 detailed-route violations  0
 pins without access point  none of 204 signal pins (block/routecheck.tcl)
-run time                   4.7 s for the flow and the GDS merge
+run time                   4.1 s for the flow and the GDS merge
 ========================== ==============================================
 
 The flow writes an SDF of the block at tt from the kit's typical Liberty
@@ -922,16 +924,29 @@ COND entry, so the C-elements keep the delays of their specify blocks (tt,
 96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
 latches' set-up and hold are not judged by this test.
 
-The run of 2026-12-22 (``make gatelevel``, after the resizing of
-st_sstfb_1) passed 64 bytes in order, and the cycle at full rate was
-2.180 ns, 459 million bytes a second. The input stage limits the cycle.
-Summed from the delays of an earlier run of the same flow, which simulated
-2.190 ns, its loop (rin
-rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1 and the
-buffer to ain, then rin falling through st_ac2_1, the AND gate, st_c2_1 and
-the buffer) comes to 2.161 ns with the wires, within 2% of that run.
-0.72 ns of it is the delay line, which is the margin given to the sender's
-data.
+The run of ``make gatelevel`` at commit 86b33e1 passed 64 bytes in order,
+and the cycle at full rate was 2.180 ns, 459 million bytes a second. The
+input stage limits the cycle. Its loop runs from rin rising through the two
+delay gates, st_ac2_1, the AND gate, st_c2_1 and the buffer to ain, and then
+from rin falling through st_ac2_1, the AND gate, st_c2_1 and the buffer. The
+delays of that loop were summed from the same run, the kit cells' and
+wires' from routed.sdf as OpenSTA's ``report_edges -digits 4`` gives them
+(the greater value of each, as Icarus takes them) and the C-elements' from
+their specify blocks. They are listed below and come to 2.154 ns, 1.2% under
+the simulated cycle. 0.72 ns of it is the delay line, which is the margin
+given to the sender's data.
+
+==================================== ============= =============
+step                                 rin rising    rin falling
+==================================== ============= =============
+wire from rin                        0.019 ns      0.016 ns
+valid_delay_0 and valid_delay_1      0.362 + 0.359 none
+st_ac2_1, P then A to Y              0.1946        0.2688
+sg13g2_and2_1                        0.085         0.076
+st_c2_1, A to Y                      0.1955        0.3745
+sg13g2_buf_1 to ain                  0.099         0.105
+half loop                            1.314 ns      0.840 ns
+==================================== ============= =============
 
 6 Sign-off
 ==========
