@@ -144,7 +144,41 @@ T5   The pin check failed only a shape that was     medium   Every signal pin of
      macro passed.
 ==== ============================================== ======== ============================================== ==============================================
 
-4 CI time on two cores
+4 Review after the protocol bench
+=================================
+
+The plan was revised after the protocol bench, and the revision was read
+again against the requirements with the measured figures of the built
+cells. The cases below were found. U1 is covered now, and the others come
+with the parts that they name.
+
+==== ============================================== ======== ============================================== ==============================================
+id   failing case                                   severity fix                                            covered by
+==== ============================================== ======== ============================================== ==============================================
+U1   One single-track ring took about 7 minutes of  high     Each token count is a run of its own that      The ring bench of st_sstfb_1 as one deck per
+     a two-core CI run, because all token counts             stops by its own count, the one-token run      token count (bench/ring_decks.tcl), and the
+     shared one deck that ran until the one-token            after three periods, so signoff runs them      two-core CI time of section 5.
+     ring had counted 24 transactions. Five or six           side by side.
+     such rings would take CI past 60 minutes.
+U2   The FIFO was to route against a 20 fF channel  high     Each drive's greatest channel load is found by library:study:greatest_channel_load on
+     limit that st_sstfb_1 fails, since the study            bisection before a block routes its channels,  signoff/pending.
+     that sets each drive's limit came later.                with the GasP protocol rows.
+U3   OpenROAD's parasitic estimate gives            high     The routed block is extracted with OpenRCX and library:block:fifo8 on signoff/pending.
+     capacitance to ground only, so a bus of                 the kit's rules, and each rail's total and
+     converter rails passes a total-load check               coupled capacitance are held to the bench's.
+     while coupling lifts a held rail past its
+     margin.
+U4   Moving st_sstfb_1's rows to its own greatest   medium   Rows at a drive's own load are added beside    stlib:spec:sstfb_pw_active stays on
+     load, where they pass, would remove the                 its 20 fF rows, and a failing 20 fF row stays  signoff/pending with its figures;
+     pending row of the measured 20 fF failure.              on signoff/pending with its figures.           library:cell:st_sstfb_2 and
+                                                                                                            library:study:greatest_channel_load.
+U5   A tri-state buffer released through a          medium   Each converter channel ends in a library slice library:block:fifo8 on signoff/pending.
+     C-element turns off after the slice's                   built on the SSTFB's driver and holder, or
+     pull-down has turned on, so every token of              meets every protocol row on its own, in a
+     the FIFO's converters would fight.                      bench of converter, slices and converter.
+==== ============================================== ======== ============================================== ==============================================
+
+5 CI time on two cores
 ======================
 
 CI was run on a fresh clone pinned to two cores (``taskset -c 0,1 bash
