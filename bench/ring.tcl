@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------
-# ring.tcl      figures of a ring bench from its ngspice log
+# ring.tcl      figures of one ring run from its ngspice log
 # ----------------------------------------------------------------------------
 
 namespace eval ring {
-    variable counts  {1 2 3 4}
     variable numbers {supply stages transactions inverters periods idle_current fo4_first fo4_last}
     variable pulses  {s_fall s_rise a_rise a_fall}
     variable edges   {time_first time_last charge_first charge_last}
@@ -17,22 +16,34 @@ namespace eval ring {
 source [file join [file dirname [file normalize [info script]]] log.tcl]
 namespace eval ring { namespace import ::benchlog::lines ::benchlog::value ::benchlog::number }
 
-# rings of the log, each with its count of tokens, in the log's order
-proc ring::rings {found} {
-    variable counts
+# rings of the log, each with its count of tokens of value 1, in the log's
+# order; every ring must hold the run's count of tokens, and the run must
+# hold tokens of both values
+proc ring::rings {found tokens} {
     set rings [dict create]
     foreach name [dict keys $found] {
-        if {[regexp {^(\w+)_tokens$} $name -> ring]} {
-            set tokens [number $found $name]
-            if {$tokens != round($tokens) || $tokens < 1} {
-                error "ring $ring holds $tokens tokens"
-            }
-            dict set rings $ring [expr {int($tokens)}]
+        if {![regexp {^(\w+)_tokens$} $name -> ring]} {
+            continue
         }
+        set held [number $found $name]
+        if {$held != $tokens} {
+            error "ring $ring holds [format %g $held] tokens, not $tokens"
+        }
+        set ones [number $found ${ring}_ones]
+        if {$ones != round($ones) || $ones < 0 || $ones > $tokens} {
+            error "ring $ring holds [format %g $ones] tokens of value 1, not a whole number from 0 to $tokens"
+        }
+        dict set rings $ring [expr {int($ones)}]
     }
-    set held [lsort -integer -unique [dict values $rings]]
-    if {$held ne $counts} {
-        error "the log holds rings of {$held} tokens, not of each count {$counts}"
+    if {![dict size $rings]} {
+        error "the log holds no ring"
+    }
+    set ones [dict values $rings]
+    if {[tcl::mathfunc::max {*}$ones] == 0} {
+        error "the run holds no token of value 1"
+    }
+    if {[tcl::mathfunc::min {*}$ones] == $tokens} {
+        error "the run holds no token of value 0"
     }
     return $rings
 }
@@ -62,29 +73,32 @@ proc ring::cycle_energy {found ring stages transactions leakage supply} {
     return [list [expr {$window / $transactions}] [expr {$charge * $supply / ($transactions * $stages)}]]
 }
 
-# the figures of a log, as a list of name value pairs in print order; a figure
-# that rests on a ring which stopped is left out, and verdict is then 0
-proc ring::figures {log} {
+# the figures of the log of a run whose rings each hold tokens, as a list of
+# name value pairs in print order; a figure that rests on a ring which
+# stopped is left out, and verdict is then 0
+proc ring::figures {tokens log} {
     variable numbers
     variable pulses
+    if {![string is integer -strict $tokens] || $tokens < 1} {
+        error "the token count is '$tokens', not a whole number above zero"
+    }
     set found [lines $log]
     foreach name $numbers {
         set $name [number $found $name]
     }
     foreach name {supply stages transactions inverters periods} {
         if {[set $name] <= 0} {
-            error "$name is [set $name], not above zero"
+            error "$name is [format %g [set $name]], not above zero"
         }
     }
 
     # rings
-    set rings [rings $found]
+    set rings [rings $found $tokens]
     set complete 1
     set cycles {}
-    set latencies {}
     set energies {}
     set each_ring {}
-    foreach {ring tokens} $rings {
+    foreach ring [dict keys $rings] {
         set result [cycle_energy $found $ring $stages $transactions $idle_current $supply]
         if {![llength $result]} {
             set complete 0
@@ -93,9 +107,6 @@ proc ring::figures {log} {
         lassign $result cycle energy
         lappend cycles $cycle
         lappend energies $energy
-        if {$tokens == 1} {
-            lappend latencies [expr {$cycle / $stages}]
-        }
         lappend each_ring ${ring}_cycle_ps [expr {$cycle * 1e12}] ${ring}_energy_fj [expr {$energy * 1e15}]
     }
 
@@ -108,25 +119,27 @@ proc ring::figures {log} {
     if {$complete} {
         lappend figures cycle_ps [expr {[tcl::mathfunc::min {*}$cycles] * 1e12}]
         lappend figures energy_fj [expr {[tcl::mathfunc::max {*}$energies] * 1e15}]
-    }
-    if {[llength $latencies] == [llength [lsearch -all [dict values $rings] 1]]} {
-        lappend figures latency_ps [expr {[tcl::mathfunc::max {*}$latencies] * 1e12}]
+        if {$tokens == 1} {
+            lappend figures latency_ps [expr {[tcl::mathfunc::max {*}$cycles] / $stages * 1e12}]
+        }
     }
     lappend figures fo4_ps [expr {$fo4 * 1e12}] verdict $complete
 
-    # pulses of the one-token run
-    set times {}
-    foreach name $pulses {
-        lappend times [value $found $name]
-    }
-    if {"failed" ni $times} {
-        lassign $times s_fall s_rise a_rise a_fall
-        foreach {node start stop} [list s $s_fall $s_rise a $a_rise $a_fall] {
-            set width [expr {$stop - $start}]
-            if {$width <= 0} {
-                error "the pulse of $node ends before it starts"
+    # pulses, one-token run only
+    if {$tokens == 1} {
+        set times {}
+        foreach name $pulses {
+            lappend times [value $found $name]
+        }
+        if {"failed" ni $times} {
+            lassign $times s_fall s_rise a_rise a_fall
+            foreach {node start stop} [list s $s_fall $s_rise a $a_rise $a_fall] {
+                set width [expr {$stop - $start}]
+                if {$width <= 0} {
+                    error "the pulse of $node ends before it starts"
+                }
+                lappend figures ${node}_pulse_ps [expr {$width * 1e12}] ${node}_pulse_fo4 [expr {$width / $fo4}]
             }
-            lappend figures ${node}_pulse_ps [expr {$width * 1e12}] ${node}_pulse_fo4 [expr {$width / $fo4}]
         }
     }
     return [concat $figures $each_ring]
@@ -137,11 +150,12 @@ proc ring::figures {log} {
 # ----------------------------------------------------------------------------
 
 proc ring::main {arguments} {
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh bench/ring.tcl RUN_LOG"
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh bench/ring.tcl TOKENS RUN_LOG"
         return 2
     }
-    benchlog::report ring.tcl $arguments ring::figures
+    lassign $arguments tokens path
+    benchlog::report ring.tcl [list $path] [list ring::figures $tokens]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
