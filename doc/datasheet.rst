@@ -460,83 +460,205 @@ within its factor of 1.35.
 4.4 Ring bench of st_sstfb_1
 ----------------------------
 
-bench/ring_sstfb.sp runs rings of nine st_sstfb_1 on the netlist that
-``signoff extract`` writes, as signoff's bench ring_sstfb at tt and ss. The
-rings hold one token of value 0, one of value 1, and two, three and four
-tokens of both values, placed by ``.ic`` on the channel wires with RN held
-high. Every figure is taken over 20 transactions on channel 0 after 4 to
-warm up, and the run stops by count. A ring that completes fewer
-transactions prints a verdict of 0 and leaves its figures out. bench/ring.tcl
-reads the log and prints the figures below, whose definitions follow. The
-same run holds a ring of five sg13g2_inv_1, each driving four like it, for
-the FO4 delay.
+The ring bench runs rings of nine st_sstfb_1 on the netlist that ``signoff
+extract`` writes. Stage j takes channel j-1 and drives channel j, RN is held
+high, and the tokens are placed by ``.ic`` on the channel wires. Each token
+count is a run of its own, so signoff runs the four side by side at tt and
+ss. Every run except the one-token run holds tokens of both values in one
+ring, and the one-token run holds two rings, one for each value. The four
+decks are written by bench/ring_decks.tcl and are listed below.
+
+================ ====== ============ ============ ======= ========
+bench            ring   values       channels     warm-up counted
+================ ====== ============ ============ ======= ========
+ring_sstfb_one   one0   0            0            2       3
+ring_sstfb_one   one1   1            0            2       3
+ring_sstfb_two   two    0 1          0 4          4       20
+ring_sstfb_three three  0 1 0        0 3 6        4       20
+ring_sstfb_four  four   0 1 0 1      0 2 4 6      4       20
+================ ====== ============ ============ ======= ========
+
+A run counts transactions on channel 0 of each ring (either rail) and stops
+once every ring has counted its warm-up and its counted transactions and the
+FO4 ring below has counted 12 periods. Every run also holds one idle stage,
+whose supply current is the leakage taken off the energy, and a ring of five
+sg13g2_inv_1 that each drive four like them for the FO4 delay. The count of
+that ring also ends a run in which a ring has stopped, after six of its
+periods for each transaction. A ring that completes fewer transactions gives
+a verdict of 0, and the figures that rest on it are left out. bench/ring.tcl
+reads the log of a run, with the run's token count, and prints the figures
+defined below.
 
 ============ ===============================================================
 figure       definition
 ============ ===============================================================
-cycle_ps     mean interval between transactions on channel 0 (either rail),
-             the least over one to four tokens
+cycle_ps     mean interval between transactions on channel 0 (either
+             rail), the lesser of values 0 and 1 in the one-token run
 latency_ps   one-token ring period over nine, the greater of values 0 and 1
-energy_fj    charge from VDD times VDD over the counted transactions and nine
-             stages, less leakage, the greatest over the token counts
+energy_fj    charge from VDD times VDD over the counted transactions and
+             nine stages, less leakage, the greater of values 0 and 1 in the
+             one-token run
 fo4_ps       FO4 delay of sg13g2_inv_1 in the same run
-verdict      1 when every ring completed its transactions
-s_pulse_ps   width of the low pulse on S0 of one stage, one-token ring
-a_pulse_ps   width of the high pulse on A of one stage, one-token ring
+verdict      1 when every ring of the run completed its transactions
+s_pulse_ps   width of the low pulse on S0 of stage 4 in the second pass of
+             the token, one-token ring of value 0
+a_pulse_ps   width of the high pulse on A of the same stage and pass
 ============ ===============================================================
 
-The figures of the run of 2026-12-22 (``signoff sim signoff/stlib.toml
-ring_sstfb`` on the extracted netlist, and with ``--schematic`` on the
-filled schematic) are given below, with each figure's limit as a [[spec]]
-row of signoff/stlib.toml. The limits are about 10% past the worst extracted
-corner, so that a change which slows the cell fails sign-off. The pulse
-widths are measured and bound nothing.
+The limits are the [[spec]] rows of signoff/stlib.toml, which bind the
+figures of each run as listed below. The library's cycle is the least over
+one to four tokens, but a [[spec]] row takes the figure of one bench, and
+signoff's help gives no [[goal]] that takes a least over several benches at
+each corner. The row sstfb_cycle therefore binds the cycle at three tokens,
+the count of peak throughput. That cycle is never less than the least, so
+the row fails whenever a bound on the least would. Rows on energy and
+verdict bind every run, which is the same as a bound on the greatest over
+the counts.
 
-============ ============ ============ ============ ============ ==============
-figure       schematic tt schematic ss extracted tt extracted ss limit
-============ ============ ============ ============ ============ ==============
-cycle_ps     419.3        659.9        647.8        1049.4       at most 1150
-latency_ps   122.3        193.8        186.3        305.9        at most 315
-energy_fj    56.6         44.5         80.8         64.9         at most 81
-fo4_ps       78.3         121.4        66.3         104.5        60 to 135
-verdict      1            1            1            1            at least 1
-s_pulse_ps   159.7        255.0        233.1        383.8        none
-a_pulse_ps   135.3        217.2        187.7        312.6        none
-============ ============ ============ ============ ============ ==============
+============================ ==================== ==========================
+figure                       ring_sstfb_one       two, three and four
+============================ ==================== ==========================
+cycle_ps                     sstfb_cycle_one      sstfb_cycle (three),
+                             (stretch)            sstfb_cycle_two and
+                                                  sstfb_cycle_four (stretch)
+latency_ps                   sstfb_latency        not printed
+energy_fj                    sstfb_energy_one     sstfb_energy_two,
+                                                  sstfb_energy_three,
+                                                  sstfb_energy_four
+fo4_ps                       sstfb_fo4            printed, no row
+verdict                      sstfb_verdict_one    sstfb_verdict_two,
+                                                  sstfb_verdict_three,
+                                                  sstfb_verdict_four
+s_pulse_ps, a_pulse_ps       stretch rows         not printed
+============================ ==================== ==========================
 
-Three tokens give the least cycle. Four tokens congest the ring, whose
-cycle then rises to 771 ps at tt. The extracted cell is about 55% slower
-than its schematic, because of the wiring of its 24 um of Metal2 and
-Metal1 (30.2 fF in the first sizing, 8.9 fF of it on S0). The sizes of
-section 3.4 cost 9.6% of energy at tt and 0.5% of cycle at ss against the
-first sizing (73.8 fJ and 1044.6 ps), and the energy now lies 0.2 fJ under
-its limit. Note that the FO4 of the extracted run comes
-from the kit inverter's layout and that of the schematic run from its
-netlist.
+4.4.1 Figures
+~~~~~~~~~~~~~
 
-The reference counts in transitions, which are gate delays. They are set
-beside the extracted figures in FO4 of the same run below. Each is a measured
+The figures below come from ``signoff sim signoff/stlib.toml ring_sstfb_WORD
+--corner tt`` and ``--corner ss`` for each of the four benches, with
+``--schematic`` on the filled schematic, run with signoff 1.6c on the
+sources of commit 7f56843. The rows that bind each figure are named in the
+table above.
+
+==================== ============ ============ ============ ============
+figure               schematic tt schematic ss extracted tt extracted ss
+==================== ============ ============ ============ ============
+cycle_ps, 1 token    1098.7       1739.2       1436.3       2340.8
+cycle_ps, 2 tokens   557.7        883.0        849.7        1394.8
+cycle_ps, 3 tokens   419.3        659.9        647.8        1049.4
+cycle_ps, 4 tokens   513.7        810.1        770.9        1247.8
+latency_ps           122.3        193.8        186.3        305.9
+energy_fj, 1 token   56.15        44.13        80.80        64.94
+energy_fj, 2 tokens  56.22        44.18        77.90        62.58
+energy_fj, 3 tokens  55.84        43.91        78.92        63.53
+energy_fj, 4 tokens  56.56        44.55        78.75        63.47
+fo4_ps               78.3         121.4        66.3         104.5
+verdict, each run    1            1            1            1
+s_pulse_ps           159.7        255.0        233.1        383.8
+a_pulse_ps           135.3        217.2        187.7        312.6
+==================== ============ ============ ============ ============
+
+Three tokens give the least cycle at both corners. Four tokens congest the
+ring, and the intervals between its transactions then vary from about 625 ps
+to 915 ps at tt, so its cycle depends on the counted window. The one-token
+ring of value 0 is slower than that of value 1 (1677.0 ps against 1436.3 ps
+at tt), so it sets the latency. On the extracted netlist it also draws the
+greater energy, which lies 0.2 fJ under its limit at tt. The extracted
+cell's cycle is about 55% longer than its schematic's at tt and 59% at ss
+because of its wiring, whose extracted capacitance is 29.1 fF, 8.3 fF of it
+on S0 (the Cw capacitors of st_sstfb_1 in the run folder's cells.spice,
+summed). Note that the FO4 of the extracted run comes from the kit
+inverter's layout and that of the schematic run from its netlist.
+
+The reference ("Theory, Implementations and Applications of Single-Track
+Designs") counts its cycle, its forward latency and its driver pulse
+(section 1.2) in transitions, which are gate delays. They are set beside the
+extracted figures above, in FO4 of the same run, below. Each is a measured
 figure here and no limit.
 
 ==================== =================== ============ ============
 figure               reference           tt, FO4      ss, FO4
 ==================== =================== ============ ============
-cycle                6 transitions       9.77         10.04
+cycle, 3 tokens      6 transitions       9.77         10.04
 forward latency      2 transitions       2.81         2.93
 pulse width on S     3 transitions       3.51         3.67
 pulse width on A     3 transitions       2.83         2.99
 ==================== =================== ============ ============
 
-Two figures were compared with a second reckoning, on the first sizing.
-Channel 0 of the three-token ring (extracted, tt) was printed as text by bench/waveform.tcl,
-and the 19 transactions counted on it by reading the printed rows, between
-2.34 ns and 13.92 ns, give 643 ps per transaction, equal to cycle_ps. The
-period of one rail alone would read about 1930 ps. The energy was compared
-with the capacitance that swings once per stage and transaction in the
-extracted netlist (channel wire and pins 8.56 fF, S0 12.57 fF, A 10.51 fF, B
-7.36 fF, K0 2.58 fF, M0 2.34 fF, wiring, gates and junctions), 43.9 fF in
-all, which at 1.2 V gives 63 fJ against 73.8 fJ from the bench. The rest is
-partial swings and short-circuit current.
+4.4.2 Split runs against the whole deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the split, one deck held every ring and ran until the one-token rings
+had counted 24 transactions. Its last run (``signoff sim signoff/stlib.toml
+ring_sstfb --corner tt`` and ``--corner ss``, signoff 1.6c, commit e6f421f,
+extracted netlist) is compared below with the split runs of section 4.4.1.
+The whole deck counted 20 transactions after 4 on every ring, and the split
+one-token run counts 3 after 2. Each run was pinned to two cores (``taskset
+-c 4,5``), and the four split runs of a corner ran side by side.
+
+==================== ============ ============ ============ ============
+figure               whole, tt    split, tt    whole, ss    split, ss
+==================== ============ ============ ============ ============
+cycle_ps, value 0    1677.02      1677.02      2753.46      2753.43
+cycle_ps, value 1    1436.29      1436.28      2340.80      2340.78
+cycle_ps, 2 tokens   849.74       849.74       1394.83      1394.81
+cycle_ps, 3 tokens   647.78       647.78       1049.38      1049.38
+cycle_ps, 4 tokens   770.88       770.88       1247.78      1247.79
+latency_ps           186.335      186.335      305.940      305.937
+energy_fj, value 0   80.802       80.802       64.938       64.937
+energy_fj, value 1   74.315       74.315       59.582       59.582
+energy_fj, 2 tokens  77.900       77.900       62.583       62.582
+energy_fj, 3 tokens  78.919       78.920       63.527       63.526
+energy_fj, 4 tokens  78.747       78.746       63.471       63.470
+fo4_ps               66.318       66.318       104.491      104.491
+s_pulse_ps           233.092      233.092      383.785      383.779
+a_pulse_ps           187.730      187.730      312.576      312.568
+wall time            263 s        34 s         251 s        49 s
+==================== ============ ============ ============ ============
+
+Every figure of the split runs lies within 0.03 ps or 0.001 fJ of the whole
+deck's. The one-token ring repeats its period to 0.1 ps from the first lap,
+so three counted periods give its latency as well as twenty did.
+
+4.4.3 Comparisons
+~~~~~~~~~~~~~~~~~
+
+Each figure kind of the ring bench was compared once with a second reading
+of the split runs of section 4.4.1, as listed below.
+
+============ ============================================ =============== ===============
+figure       second reading                               tt              ss
+============ ============================================ =============== ===============
+cycle_ps     channel 0 of the three-token ring printed    647.5 against   not compared
+             by ``tclsh bench/waveform.tcl channels       647.8
+             three 10``, 20 transactions counted from
+             the rows (values 0 1 0 repeating)
+latency_ps   channel 0 of the one-token ring of value 0   186.3 against   305.9 against
+             printed by ``tclsh bench/waveform.tcl        186.3           305.9
+             channels one0 10``, three periods counted
+             from the rows
+energy_fj    ngspice's integral of the ring's supply      80.81 against   not compared
+             current (``meas tran ... integ``) over the   80.80
+             same window, in a copy of the one-token
+             run, less leakage, over 3 transactions and
+             9 stages
+fo4_ps       a separate deck of six sg13g2_inv_1 in a     66.19 against   104.35 against
+             chain, each driving four, on the inverter    66.32           104.49
+             netlist of the run, mean of the rise and
+             fall delays of the third at half VDD
+s_pulse_ps   S0 of stage 4 printed by ``wrdata`` in a     233.1 against   383.8 against
+             copy of the one-token run, crossings of      233.1           383.8
+             half VDD read from the samples
+a_pulse_ps   A of the same stage, read the same way       187.8 against   312.6 against
+                                                          187.7           312.6
+============ ============================================ =============== ===============
+
+The printed rows have a step of 10 ps, so the counted cycle and latency are
+good to about 1 ps. The text of channel 0 of the three-token ring shows a
+transaction of value 1 every third transaction, so the period of rail 1
+alone would read about 1940 ps. In the printed samples each of the three
+passes of the token gives the same S0 and A pulse within 1 ps.
 
 4.5 Protocol rows of st_sstfb_1
 -------------------------------
