@@ -27,22 +27,19 @@ proc ringdecks::title {text} {
 }
 
 # nine stages, supply meter, transaction counter and initial channel levels
-proc ringdecks::ring {ring tokens} {
+proc ringdecks::ring {word ring tokens} {
     variable stages
     set lines {}
+    set channels {}
     set values {}
     foreach {channel value} $tokens {
-        lappend values [expr {$value ? "1" : "0"}]
+        lappend channels $channel
+        lappend values $value
     }
-    set count [expr {[llength $tokens] / 2}]
-    if {$count == 1} {
-        lappend lines "* $ring: one token, value [lindex $values 0]"
+    if {[llength $values] == 1} {
+        lappend lines "* $ring: one token, value $values"
     } else {
-        set channels {}
-        foreach {channel value} $tokens {
-            lappend channels $channel
-        }
-        lappend lines "* $ring: [dict get {2 two 3 three 4 four} $count] tokens, values $values on channels $channels"
+        lappend lines "* $ring: $word tokens, values $values on channels $channels"
     }
 
     lappend lines [format "%-12s %-13s %-13s %s" V$ring vdd ${ring}_vdd 0]
@@ -125,7 +122,8 @@ proc ringdecks::control {word warmup transactions rings} {
         "* Stop once every ring has counted its transactions and the reference its" \
         "* periods, or, when a ring has stopped, once the reference has counted six" \
         "* periods for each transaction. A count passes last - 0.5 as its last rise" \
-        "* crosses half the supply." \
+        "* crosses half the supply. The reference's own count is part of the first" \
+        "* stop because the one-token rings can finish before fo4_last." \
         "stop [join $whens] when v(fo4_count) > \$&fo4_stop" \
         "stop when v(fo4_count) > \$&ceiling" \
         "" \
@@ -198,7 +196,7 @@ proc ringdecks::deck {word warmup transactions rings} {
 * low rail adds nothing. Tokens are placed by .ic on the channel wires alone,
 * and the stages' state nodes settle from them in the operating point."
     foreach {ring placed} $rings {
-        append text "\n\n[ring $ring $placed]"
+        append text "\n\n[ring $word $ring $placed]"
     }
     lappend sections $text
 
