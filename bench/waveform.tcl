@@ -92,7 +92,7 @@ proc waveform::rows {text ring step_ps start_ns stop_ns} {
 proc waveform::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] > 5} {
         puts stderr "usage: tclsh bench/waveform.tcl CHANNELS RING \[STEP_PS \[START_NS \[STOP_NS\]\]\]"
-        puts stderr "CHANNELS is the file that bench/ring_sstfb.sp writes into its run folder."
+        puts stderr "CHANNELS is the file that a ring deck of bench/ring_decks.tcl writes into its run folder."
         return 2
     }
     set defaults {10 0 1e9}

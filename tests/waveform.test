@@ -140,6 +140,6 @@ test waveform-3.4 {a missing file} -body {
 test waveform-3.5 {no ring named} -body {
     script [file join $::cases channels.out]
 } -result {2 {} {usage: tclsh bench/waveform.tcl CHANNELS RING [STEP_PS [START_NS [STOP_NS]]]
-CHANNELS is the file that bench/ring_sstfb.sp writes into its run folder.}}
+CHANNELS is the file that a ring deck of bench/ring_decks.tcl writes into its run folder.}}
 
 cleanupTests
