@@ -2,12 +2,13 @@
 # routecheck.tcl      detailed-route violations and pin access of a block
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech slice.tcl]
+
 namespace eval routecheck {
     variable usage [join {
         "usage: ST_ODB=ROUTED.odb ST_DRC=REPORT.rpt openroad -no_init -no_splash -exit block/routecheck.tcl"
         "ST_DRC is the report that detailed_route -output_drc wrote for the same run."
     } \n]
-    variable kit ihp-sg13g2
     variable failures {}
 }
 
@@ -146,10 +147,9 @@ proc routecheck::refuse {message} {
 
 proc routecheck::main {} {
     variable failures
-    variable kit
 
-    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
-        puts stderr "routecheck: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+    if {[catch {plan::check_kit} message]} {
+        puts stderr "routecheck: $message"
         return 2
     }
     foreach name {ST_ODB ST_DRC} {

@@ -168,7 +168,7 @@ proc characterise::main {argv} {
     if {![llength $cells]} {
         fail "usage: tclsh char/characterise.tcl \[-corner NAME ...\] CELL ..."
     }
-    if {[catch {corners::kit_folder} message]} {
+    if {[catch {plan::kit_folder} message]} {
         fail $message
     }
 

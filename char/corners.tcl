@@ -1,26 +1,10 @@
 # ----------------------------------------------------------------------------
-# corners.tcl      kit and corners of the limits file
+# corners.tcl      corners of the limits file
 # ----------------------------------------------------------------------------
 
-namespace eval corners {
-    variable kit ihp-sg13g2
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech slice.tcl]
 
-# the kit's folder under PDK_ROOT, refused when KIT names another kit
-proc corners::kit_folder {} {
-    variable kit
-    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
-        error "kit '$::env(KIT)' is not supported; the cells are characterised for $kit only"
-    }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set; it must name the folder that holds $kit"
-    }
-    set folder [file join $::env(PDK_ROOT) $kit]
-    if {![file isdirectory $folder]} {
-        error "PDK_ROOT ($::env(PDK_ROOT)) does not hold $kit"
-    }
-    return $folder
-}
+namespace eval corners {}
 
 # [[corner]] tables of a TOML limits file, as a list of dicts; any line in
 # such a table that is not `key = number` or `key = "string"` is an error

@@ -80,7 +80,7 @@ proc stepcheck::main {argv} {
         fail "usage: tclsh char/stepcheck.tcl CELL ARC_INDEX CORNER"
     }
     lassign $argv cell index name
-    if {[catch {corners::kit_folder} message]} {
+    if {[catch {plan::kit_folder} message]} {
         fail $message
     }
     if {[catch {corners::find [corners::read [file join $root $limits]] $name} corner]} {

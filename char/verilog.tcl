@@ -6,6 +6,8 @@
 # gives each arc's delay at the library's default point below; the file is
 # written beside ST_OUT and renamed only when every cell is done.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech slice.tcl]
+
 namespace eval specify {
     variable slew 0.0966
     variable load 0.0234
@@ -150,9 +152,8 @@ proc specify::main {} {
     variable slew
     variable load
 
-    # the library is drawn for one kit
-    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne "ihp-sg13g2"} {
-        fail "kit '$::env(KIT)' is not supported; the library is written for ihp-sg13g2 only"
+    if {[catch {plan::check_kit} message]} {
+        fail $message
     }
     foreach name {ST_ROOT ST_LIB ST_CELLS ST_OUT} {
         if {![info exists ::env($name)]} {

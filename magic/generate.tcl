@@ -16,14 +16,12 @@ proc fail {message} {
     exit 1
 }
 
-proc magicrc {kit} {
-    if {$kit ne $::plan::kit} {
-        fail "kit '$kit' is not supported; the slices are drawn for $::plan::kit only"
+proc magicrc {} {
+    if {[catch {plan::kit_folder} folder]} {
+        fail $folder
     }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set; it must name the folder that holds $kit"
-    }
-    set rc [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
+    set kit $::plan::kit
+    set rc [file join $folder libs.tech magic $kit.magicrc]
     if {![file readable $rc]} {
         fail "no Magic setup for $kit under PDK_ROOT ($rc)"
     }
@@ -32,11 +30,7 @@ proc magicrc {kit} {
 
 proc main {cell} {
     global root
-    set kit $::plan::kit
-    if {[info exists ::env(KIT)] && $::env(KIT) ne ""} {
-        set kit $::env(KIT)
-    }
-    set rc [magicrc $kit]
+    set rc [magicrc]
 
     set folder [file join $root cells $cell]
     if {![regexp {^st_[a-z0-9]+_[0-9]+$} $cell] || ![file isdirectory $folder]} {

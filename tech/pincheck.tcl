@@ -355,21 +355,11 @@ proc pincheck::refuse {message} {
 proc pincheck::main {} {
     variable units
 
-    # The kit and PDK_ROOT are refused first and without the usage text,
-    # so that a wrong KIT is named even where PDK_ROOT is unset.
-    set kit $::plan::kit
-    if {[info exists ::env(KIT)] && $::env(KIT) ne ""} {
-        set kit $::env(KIT)
-    }
-    if {$kit ne $::plan::kit} {
-        puts stderr "pincheck: kit '$kit' is not supported; the slices are drawn for $::plan::kit only"
+    # the kit and PDK_ROOT are refused without the usage text
+    if {[catch {plan::kit_folder} folder]} {
+        puts stderr "pincheck: $folder"
         return 2
     }
-    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
-        puts stderr "pincheck: PDK_ROOT is not set; it must name the folder that holds $kit"
-        return 2
-    }
-    set pdk [string trim $::env(PDK_ROOT)]
 
     foreach name {ST_LEFS ST_CELLS} {
         if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
@@ -391,7 +381,7 @@ proc pincheck::main {} {
     set cells $::env(ST_CELLS)
 
     # technology
-    set tech [file join $pdk $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    set tech [file join $folder libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
     if {[catch {read_lef -tech $tech} message]} {
         puts "ERROR $tech: OpenROAD did not read the kit's technology LEF ($message)"
         puts "pincheck: 0 pins checked, 1 failed"
@@ -403,7 +393,7 @@ proc pincheck::main {} {
     # The kit defines CoreSite in its standard-cell LEF, not in the
     # technology LEF, so that file is read for the site alone. Its macros
     # are not judged.
-    set site [file join $pdk $kit libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set site [file join $folder libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     if {[catch {read_lef -library $site} message]} {
         puts "ERROR $site: OpenROAD did not read the kit's cell LEF ($message)"
         puts "pincheck: 0 pins checked, 1 failed"

@@ -54,3 +54,32 @@ proc plan::site_centre {k} {
     variable site_width
     return [expr {($k + 0.5) * $site_width}]
 }
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+
+# KIT is judged before PDK_ROOT is read, so that a wrong KIT is named even
+# where PDK_ROOT is unset
+proc plan::check_kit {} {
+    variable kit
+    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
+        error "kit '$::env(KIT)' is not supported; the library is drawn for $kit only"
+    }
+    return $kit
+}
+
+# the kit's folder under PDK_ROOT
+proc plan::kit_folder {} {
+    variable kit
+    check_kit
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
+        error "PDK_ROOT is not set; it must name the folder that holds $kit"
+    }
+    set pdk [string trim $::env(PDK_ROOT)]
+    set folder [file join $pdk $kit]
+    if {![file isdirectory $folder]} {
+        error "PDK_ROOT ($pdk) does not hold $kit"
+    }
+    return $folder
+}

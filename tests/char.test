@@ -391,6 +391,8 @@ proc tree {{netlist ""} {lef st_c2_1.lef}} {
         file copy $path [file join $tree char]
     }
     file copy [file join $::root signoff stlib.limits.toml] [file join $tree signoff]
+    file mkdir [file join $tree tech]
+    file copy [file join $::root tech slice.tcl] [file join $tree tech]
     file copy [file join $::cases $lef] [file join $tree build lef st_c2_1.lef]
     if {$netlist ne ""} {
         file mkdir [file join $tree build extracted]
@@ -599,7 +601,7 @@ test char-9.8 {an event of unknown kind} -body {
 # ----------------------------------------------------------------------------
 
 test char-10.1 {characterise refuses another kit and names it} -body {
-    drive [tree] {characterise: kit 'nokit' is not supported; the cells are characterised for ihp-sg13g2 only} \
+    drive [tree] {characterise: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only} \
         -kit nokit st_c2_1
 } -result {1 matched sentinel}
 
@@ -618,7 +620,7 @@ test char-10.4 {characterise takes an empty KIT for ihp-sg13g2} -body {
 } -result {1 matched sentinel}
 
 test char-10.5 {stepcheck refuses another kit and names it} -body {
-    drive [tree] {stepcheck: kit 'nokit' is not supported; the cells are characterised for ihp-sg13g2 only} \
+    drive [tree] {stepcheck: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only} \
         -script stepcheck.tcl -kit nokit st_c2_1 1 tt
 } -result {1 matched sentinel}
 

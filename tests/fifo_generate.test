@@ -154,7 +154,7 @@ test fifo_generate-2.4 {a width without a depth} -body {
 test fifo_generate-2.5 {a kit other than ihp-sg13g2} -body {
     list {*}[run_command [list env KIT=nokit $tclsh $generator [file join $scratch nokit.v]]] \
          [file exists [file join $scratch nokit.v]]
-} -result {2 {generate: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only} 0}
+} -result {2 {generate: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only} 0}
 
 # ----------------------------------------------------------------------------
 # Clean-up

@@ -192,7 +192,7 @@ test flow-5.1 {a kit other than ihp-sg13g2} -body {
     dict set environment KIT nokit
     lassign [run_openroad $flow $environment] status lines
     list $status [lsearch -inline -all -glob $lines {flow: *}]
-} -result {2 {{flow: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}}
+} -result {2 {{flow: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}}
 
 test flow-5.2 {a kit other than ihp-sg13g2 with PDK_ROOT unset} -body {
     set environment [flow_environment [file join $scratch nokit]]
@@ -200,7 +200,7 @@ test flow-5.2 {a kit other than ihp-sg13g2 with PDK_ROOT unset} -body {
     dict unset environment PDK_ROOT
     lassign [run_openroad $flow $environment] status lines
     list $status [lsearch -inline -all -glob $lines {flow: *}]
-} -result {2 {{flow: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}}
+} -result {2 {{flow: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}}
 
 test flow-5.3 {PDK_ROOT not set} -body {
     set environment [flow_environment [file join $scratch unset]]

@@ -217,11 +217,11 @@ test gatelevel-2.8 {vvp exits with a fault after a passing line} -body {
 
 test gatelevel-3.1 {a kit other than ihp-sg13g2} -body {
     run [file join $cases latch_enable.v] -kit nokit
-} -result {2 {gatelevel: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}
+} -result {2 {gatelevel: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}
 
 test gatelevel-3.2 {a kit other than ihp-sg13g2 with PDK_ROOT unset} -body {
     run [file join $cases latch_enable.v] -kit nokit -pdk ""
-} -result {2 {gatelevel: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}
+} -result {2 {gatelevel: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}
 
 test gatelevel-3.3 {PDK_ROOT not set} -body {
     run [file join $cases latch_enable.v] -pdk ""
@@ -229,7 +229,7 @@ test gatelevel-3.3 {PDK_ROOT not set} -body {
 
 test gatelevel-3.4 {PDK_ROOT without the kit} -body {
     run [file join $cases latch_enable.v] -pdk $cases
-} -result [list 1 "gatelevel: FAIL latch_enable.v: PDK_ROOT ($cases) does not hold ihp-sg13g2"]
+} -result [list 2 "gatelevel: PDK_ROOT ($cases) does not hold ihp-sg13g2"]
 
 test gatelevel-3.5 {KIT unset means ihp-sg13g2} -body {
     run [file join $scratch routed.v] -kit ""

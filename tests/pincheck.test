@@ -281,18 +281,27 @@ test pincheck-5.13 {PDK_ROOT not set} -body {
 } -result {2 {{pincheck: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}}
 
 test pincheck-5.14 {PDK_ROOT without the kit} -body {
+    run_check -set PDK_ROOT $cases good_k2.lef
+} -result [list 2 [list "pincheck: PDK_ROOT ($cases) does not hold ihp-sg13g2"]]
+
+test pincheck-5.20 {a kit folder without the technology LEF} -setup {
+    set empty [exec mktemp -d]
+    file mkdir [file join $empty ihp-sg13g2]
+} -body {
     list {*}[outcome {^ERROR .*sg13g2_tech\.lef: OpenROAD did not read the kit's technology LEF} \
-                 -set PDK_ROOT $cases good_k2.lef] \
+                 -set PDK_ROOT $empty good_k2.lef] \
          [said {sg13g2_tech\.lef does not exist}]
+} -cleanup {
+    file delete -force $empty
 } -result [list 1 $error 1 1]
 
 test pincheck-5.15 {a kit other than ihp-sg13g2} -body {
     run_check -set KIT nokit good_k2.lef
-} -result {2 {{pincheck: kit 'nokit' is not supported; the slices are drawn for ihp-sg13g2 only}}}
+} -result {2 {{pincheck: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}}
 
 test pincheck-5.18 {a kit other than ihp-sg13g2 with PDK_ROOT and the files unset} -body {
     run_check -set KIT nokit -unset PDK_ROOT -unset ST_CELLS
-} -result {2 {{pincheck: kit 'nokit' is not supported; the slices are drawn for ihp-sg13g2 only}}}
+} -result {2 {{pincheck: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}}
 
 test pincheck-5.19 {the pin check through make names the kit} -body {
     lassign [run_command [list env KIT=nokit PDK_ROOT=$pdk make --no-print-directory -C $root -o build/lef/st_c2_1.lef \

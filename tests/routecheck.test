@@ -177,7 +177,7 @@ test routecheck-3.9 {run by tclsh instead of OpenROAD} -body {
 test routecheck-3.10 {a kit other than ihp-sg13g2} -body {
     lassign [run_check clean.odb zero_violations.rpt -kit nokit] status lines
     list $status $lines
-} -result {2 {{routecheck: kit 'nokit' is not supported; the block is built on ihp-sg13g2 only}}}
+} -result {2 {{routecheck: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}}
 
 test routecheck-3.11 {the kit named ihp-sg13g2 passes} -body {
     lindex [run_check clean.odb zero_violations.rpt -kit ihp-sg13g2] 0

@@ -2,13 +2,13 @@
 # flow.tcl      place and route of the bundled-data FIFO
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tech slice.tcl]
+
 namespace eval flow {
     variable usage [join {
         "usage: ST_VERILOG=FILE.v ST_LEFS=\"FILE.lef ...\" ST_LIBS=\"FILE.lib ...\" ST_OUT=DIR"
         "       openroad -no_init -no_splash -exit block/fifo_bd/flow.tcl"
     } \n]
-
-    variable kit          ihp-sg13g2
 
     # floorplan, in microns
     variable top          fifo_bd
@@ -66,28 +66,15 @@ proc flow::ceiling {value step} {
     return [expr {ceil($value / $step - 1e-9) * $step}]
 }
 
-# The kit is refused before PDK_ROOT is read, so that a wrong KIT is named
-# even where PDK_ROOT is unset.
 proc flow::check_kit {} {
-    variable kit
-    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
-        puts stderr "flow: kit '$::env(KIT)' is not supported; the block is built on $kit only"
-        exit 2
-    }
-    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
-        puts stderr "flow: PDK_ROOT is not set; it must name the folder that holds $kit"
-        exit 2
-    }
-    set pdk [string trim $::env(PDK_ROOT)]
-    if {![file isdirectory [file join $pdk $kit]]} {
-        puts stderr "flow: PDK_ROOT ($pdk) does not hold $kit"
+    if {[catch {plan::kit_folder} message]} {
+        puts stderr "flow: $message"
         exit 2
     }
 }
 
 proc flow::kit_file {kind name} {
-    variable kit
-    return [file join [string trim $::env(PDK_ROOT)] $kit libs.ref sg13g2_stdcell $kind $name]
+    return [file join [plan::kit_folder] libs.ref sg13g2_stdcell $kind $name]
 }
 
 proc flow::site_height {name} {

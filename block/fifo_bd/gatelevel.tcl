@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 # tclsh block/fifo_bd/gatelevel.tcl [-netlist FILE.v] [-cells FILE.v] [-sdf FILE.sdf] [-work DIR]
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tech slice.tcl]
+
 namespace eval gatelevel {
     variable root    [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable netlist build/block/fifo_bd/fifo_bd.v
@@ -11,7 +13,6 @@ namespace eval gatelevel {
     variable work    build/block/fifo_bd/gatelevel
     variable bench   block/fifo_bd/bench/fifo_bd_bench.v
     variable top     fifo_bd_bench
-    variable kit     ihp-sg13g2
 
     # least counts of a pass
     variable stream  64
@@ -216,7 +217,6 @@ proc gatelevel::main {argv} {
     variable netlist
     variable cells
     variable work
-    variable kit
     variable sdf
 
     set netlist [path $netlist]
@@ -239,17 +239,10 @@ proc gatelevel::main {argv} {
     }
     set name [file tail $netlist]
 
-    # The kit is refused before PDK_ROOT is read, so that a wrong KIT is
-    # named even where PDK_ROOT is unset.
-    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
-        puts stderr "gatelevel: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+    if {[catch {plan::kit_folder} folder]} {
+        puts stderr "gatelevel: $folder"
         return 2
     }
-    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
-        puts stderr "gatelevel: PDK_ROOT is not set; it must name the folder that holds $kit"
-        return 2
-    }
-    set pdk [string trim $::env(PDK_ROOT)]
 
     if {[catch {
         foreach tool {iverilog vvp} {
@@ -257,10 +250,7 @@ proc gatelevel::main {argv} {
                 error "$tool is not on PATH"
             }
         }
-        if {![file isdirectory [file join $pdk $kit]]} {
-            error "PDK_ROOT ($pdk) does not hold $kit"
-        }
-        set folder [file join $pdk $kit libs.ref sg13g2_stdcell verilog]
+        set folder [file join $folder libs.ref sg13g2_stdcell verilog]
         set kitfile [file join $folder sg13g2_stdcell.v]
         set kitfiles [list $kitfile [file join $folder sg13g2_udp.v]]
         foreach {what file} [list netlist $netlist "cell Verilog" $cells \

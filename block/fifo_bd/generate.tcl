@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 # tclsh block/fifo_bd/generate.tcl OUT.v [WIDTH DEPTH]
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tech slice.tcl]
+
 namespace eval fifo {
-    variable kit   ihp-sg13g2
     variable width 8
     variable depth 4
     variable ring  9
@@ -114,12 +115,11 @@ proc fifo::netlist {width depth} {
 # ----------------------------------------------------------------------------
 
 proc fifo::main {argv} {
-    variable kit
     variable width
     variable depth
 
-    if {[info exists ::env(KIT)] && $::env(KIT) ne "" && $::env(KIT) ne $kit} {
-        puts stderr "generate: kit '$::env(KIT)' is not supported; the block is built on $kit only"
+    if {[catch {plan::check_kit} message]} {
+        puts stderr "generate: $message"
         exit 2
     }
     if {[llength $argv] ni {1 3}} {
