@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# make.test      Makefile refusals of a wrong kit, PDK_ROOT and cell
+# make.test      refusals of a wrong kit, PDK_ROOT and cell by make and install
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
@@ -107,5 +107,13 @@ foreach {number target} {1 build/gds/st_nocell_1.gds 2 build/schematic/st_nocell
 test make-3.4 {a listed cell passes the same rule} -body {
     lindex [make_run {} build/gds/st_tap_1.gds] 0
 } -result 0
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+test make-4.1 {.ci/install refuses another kit by name before it installs anything} -body {
+    list [catch {exec env KIT=nokit bash [file join $::root .ci install] 2>@1} message] $message
+} -result {1 {install: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}
 
 cleanupTests
