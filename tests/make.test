@@ -113,7 +113,8 @@ test make-3.4 {a listed cell passes the same rule} -body {
 # ----------------------------------------------------------------------------
 
 test make-4.1 {.ci/install refuses another kit by name before it installs anything} -body {
-    list [catch {exec env KIT=nokit bash [file join $::root .ci install] 2>@1} message] $message
-} -result {1 {install: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}
+    catch {exec env KIT=nokit bash [file join $::root .ci install] 2>@1} message
+    list [lindex $::errorCode 0] [lindex $::errorCode 2] [lindex [split $message \n] 0]
+} -result {CHILDSTATUS 2 {install: kit 'nokit' is not supported; the library is drawn for ihp-sg13g2 only}}
 
 cleanupTests
