@@ -117,8 +117,8 @@ The following must be kept by every generator.
 -------------
 
 The cells drawn so far are listed below. Areas are the figures
-CELL.area_um2 of the sign-off runs of 2026-12-22 (``signoff run
-signoff/stlib.toml``, signoff 1.6c), which equal the boundary.
+CELL.area_um2 of the sign-off run of section 6 (``bash .ci/run`` at commit
+09cc6e7, signoff 1.6c), which equal the boundary.
 
 ========== =========================================== ============== ===== ============== =========
 cell       function                                    ports          sites size (um)      area um2
@@ -450,10 +450,9 @@ against the staticizer's NMOS, which holds X low until Y has fallen far
 enough, so a slow Y keeps the fight going. The sizing loop will weigh this
 against area.
 
-The sign-off run of 2026-12-22 (signoff 1.6c) simulated every table again
-at one grid point and at its sharp bends, and every delay and slew was within
-5% or 2 ps of the library. Pin capacitance, leakage and the energies were
-within its factor of 1.35.
+The sign-off run of section 6 (commit 09cc6e7) simulated the tables of both
+cells again at chosen grid points, with pin capacitance, leakage and the
+energies, and its arcs check passed all 62 items at tt and ss.
 
 4.4 Ring bench of st_sstfb_1
 ----------------------------
@@ -1073,9 +1072,10 @@ half loop                            1.314 ns      0.840 ns
 6 Sign-off
 ==========
 
-The sign-off run of 2026-12-22 (``signoff run signoff/stlib.toml``, signoff
-1.6c) judged the five cells, the ring bench and the routed block. Its
-checks and their outcomes are given below. The failing items (the Liberty
+The sign-off run of ``bash .ci/run`` at commit 09cc6e7 (``signoff run
+signoff/stlib.toml``, signoff 1.6c, pinned to two cores) judged the five
+cells, the ring and protocol benches and the routed block. Its checks and
+their outcomes are given below. The failing items (the Liberty
 of st_sstfb_1 and the protocol row pulse width active at the greatest load)
 stand on signoff/pending, so the verdict in CI is SIGNOFF OPEN.
 
@@ -1088,11 +1088,12 @@ lvs       10 of 10 pass
 pex       5 of 5   pass
 lef       15 of 15 pass
 original  3 of 3   pass, the cells with devices
-logic     10 of 10 pass, both C-elements at tt and ss, st_sstfb_1 by its ring
+logic     10 of 10 pass, both C-elements at tt and ss, st_sstfb_1 by
+                   ring_sstfb_three
 liberty   30 of 32 open, st_sstfb_1 has no Liberty yet at tt and ss
 arcs      62 of 62 pass, both C-elements at tt and ss
-spec      13 of 14 ring rows pass; every protocol row passes but pulse width
-                   active, open at the greatest load
+spec      19 of 20 every ring row passes; every protocol row passes but
+                   sstfb_pw_active, open at the greatest load
 rebuilt   8 of 8   pass, committed LEF, Liberty and Verilog equal the build
 routed    7 of 7   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass

@@ -182,18 +182,27 @@ U5   A tri-state buffer released through a          medium   Each converter chan
 ======================
 
 CI was run on a fresh clone pinned to two cores (``taskset -c 0,1 bash
-.ci/run``, empty HOME, 2026-12-22, at the landing of the pin check on
-OpenROAD's reader). Each step's time, as the CI log printed it, is given
-below. The total is far below the 50 minutes at which counts are cut, and
-the faults counted so far are one of the 11 budgeted.
+.ci/run``, empty HOME) at commit 09cc6e7, after the ring bench was split
+into one run per token count. Each step's time, as the CI log printed it, is
+given below beside the run at commit 6a50ff0 before the last test changes
+and the run at commit e6f421f, the landing before the split, which was
+pinned the same way. The total is far below the 50 minutes at which counts
+are cut, and the faults counted so far are one of the 11 budgeted.
 
-=========== ========= ================================================
-step        time      contains
-=========== ========= ================================================
-install     0 s       packages present, tools found
-tests       57.8 s    158 unit tests, among them a full build in a copy
-rebuild     37.5 s    every view, with 33.4 s of characterisation
-pincheck    0.1 s     six pins of four cells
-signoff     21.9 s    every check of ``signoff run signoff/stlib.toml``
-total       117 s
-=========== ========= ================================================
+=========== =========== =========== =========== ==========================================
+step        e6f421f     6a50ff0     09cc6e7     contains at 09cc6e7
+=========== =========== =========== =========== ==========================================
+install     0 s         0 s         0 s         packages present, tools found
+tests       42.7 s      54.3 s      52.4 s      581 unit tests, a full build in a copy
+                                                among them
+rebuild     30.3 s      30.0 s      33.6 s      every view, with 30.1 s of
+                                                characterisation
+pincheck    0.1 s       0.1 s       0.1 s       11 pins of five cells
+block       4.0 s       4.1 s       4.1 s       flow and GDS merge of fifo_bd
+routecheck  0.0 s       0.0 s       0.0 s       204 signal pins
+gatelevel   0.0 s       0.0 s       0.0 s       96 bytes through the routed block
+signoff     397.3 s     167.0 s     179.1 s     every check; spec 178 s of it, with
+                                                the ring's eight runs and the protocol
+                                                bench's four side by side
+total       475 s       256 s       270 s
+=========== =========== =========== =========== ==========================================
