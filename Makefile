@@ -2,7 +2,7 @@
 # Makefile      orrery-slice build, views and checks
 # ----------------------------------------------------------------------------
 
-CELLS    := st_c2_1 st_ac2_1 st_tap_1 st_fill_1 st_sstfb_1
+CELLS    := st_c2_1 st_ac2_1 st_tap_1 st_fill_1 st_sstfb_1 st_gasp_1
 LOGIC    := st_c2_1 st_ac2_1
 KIT      ?= ihp-sg13g2
 TCLSH    ?= tclsh

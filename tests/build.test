@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
-set cells {st_c2_1 st_ac2_1 st_tap_1 st_fill_1 st_sstfb_1}
+set cells {st_c2_1 st_ac2_1 st_tap_1 st_fill_1 st_sstfb_1 st_gasp_1}
 set kit   ihp-sg13g2
 set pdk   /opt/pdk
 if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {

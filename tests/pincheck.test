@@ -306,7 +306,7 @@ test pincheck-5.18 {a kit other than ihp-sg13g2 with PDK_ROOT and the files unse
 test pincheck-5.19 {the pin check through make names the kit} -body {
     lassign [run_command [list env KIT=nokit PDK_ROOT=$pdk make --no-print-directory -C $root -o build/lef/st_c2_1.lef \
         -o build/lef/st_ac2_1.lef -o build/lef/st_tap_1.lef -o build/lef/st_fill_1.lef -o build/lef/st_sstfb_1.lef \
-        pincheck]] status lines
+        -o build/lef/st_gasp_1.lef pincheck]] status lines
     list [expr {$status != 0}] [llength [lsearch -all -glob $lines "*kit 'nokit' is not supported*"]]
 } -result {1 1}
 
