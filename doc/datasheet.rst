@@ -337,6 +337,156 @@ The rules below shaped the layout, in addition to those of section 2.3.
   compares it with the schematic's port order, so pins are drawn in that
   order.
 
+3.5 GasP stage
+--------------
+
+st_gasp_1 is a GasP stage, the control of one column of a bundled-data
+pipeline. Its wires L and R are single-track, and a low wire holds a request
+token. The stage takes a token from L when R is empty (high), restores L
+high, drives R low and pulses G, which opens the column's latches. Between
+hand-overs each wire is held by a weak keeper of the side that drove it
+last, so that no wire floats.
+
+The ports are listed below.
+
+===== ========= =================================================
+port  direction function
+===== ========= =================================================
+L     inout     left wire, driven low by the stage before and
+                restored high by this stage
+R     inout     right wire, driven low by this stage and restored
+                high by the stage after
+G     output    latch enable, a high pulse for each token passed
+RN    input     reset, active low
+===== ========= =================================================
+
+The stage follows the description of GasP in "Theory, Implementations and
+Applications of Single-Track Designs", section 2.3.1. Only the text of that
+section is available, so the transistor table below is this library's own.
+The last column gives the sentence of the reference that each group
+follows, or says that the group is the library's own.
+
+============== ==== ============== ======= ========================================= ==========================================
+devices        type size           gate    role                                      follows
+============== ==== ============== ======= ========================================= ==========================================
+XP1 XN1        P, N wp_li, wn_li   L       LB = not L, so a token on L raises LB     2.3.1, "When L is driven low by the left
+                                                                                     environment, the self-resetting NAND will
+                                                                                     fire, driving A low"
+XP2 XN2        P, N wp_ri, wn_ri   R       RB = not R                                2.3.1, "avoiding re-evaluation until after
+                                                                                     R is restored high by the right
+                                                                                     environment"
+XP3 XN3        P, N wp_rbb,        RB      RBB = R delayed by two inverters, so      library's own (the pulse on A is ended
+                    wn_rbb                 that the restore of L ends the pulse on   by L)
+                                           A before the fall of R can
+XP4 XP5 XP6    P, N wp_nand,       LB,     A = NAND(LB, RBB, RN), the                2.3.1, "the self-resetting NAND will fire,
+XN4 XN5 XN6         wn_nand        RBB, RN self-resetting NAND                       driving A low"
+XP7 XN7        P, N wp_ab, wn_ab   A       AB = not A                                library's own (R is driven low by an
+                                                                                     NMOS)
+XP8            P    wp_drive       A       restores L high while A is low            2.3.1, "This will restore L"
+XN8            N    wn_drive       AB      drives R low while A is low               2.3.1, "and drive R low, propagating the
+                                                                                     signal"
+XP9 XN9 XP10   P, N wp_gb, wn_gb,  AB, GB  G = AB through two inverters, the latch   2.3.1, "activate the data latches"
+XN10                wp_g, wn_g             enable
+XP11           P    wp_keep,       LB      keeps L high after the restore            library's own (keeper of the side that
+                    l_keep                                                           drove last)
+XN11           N    wn_keep,       RB      keeps R low after the drive               library's own (keeper of the side that
+                    l_keep                                                           drove last)
+XP12 XP13      P    wp_rst         RN      reset restores L and R high               2.3.1, "after reset, L, R, and A are high"
+============== ==== ============== ======= ========================================= ==========================================
+
+A transaction runs as follows. With R empty, RB is low and RBB high. A
+token lowering L raises LB, so A falls. XP8 restores L high, AB rises, XN8
+drives R low and G rises. L high brings LB low, which ends the pulse on A
+after three transitions (A, L, LB), as in the reference, while the fall of R
+is still passing through RB and RBB. RBB low then holds A high until the
+stage after restores R high. L is held high by XP11 and R low by XN11 until
+a neighbour drives them. Reset (RN low) turns on XP12 and XP13, which pull
+L and R high, and holds A high through XP6, with XN6 open. A full wire is
+held low by XN11 of the stage on its left, which the wire's reset PMOS (XP12
+on L, XP13 on R) must overpower. The keepers are the only devices longer
+than 0.13 um.
+
+The sizes of st_gasp_1 are listed below, from cells/st_gasp_1/sizes.tcl,
+beside the first sizing of sizes.first.tcl, with which they agree.
+
+=================== =========== =========== ================================================
+size                value um    first um    devices
+=================== =========== =========== ================================================
+wp_li, wn_li        0.64, 0.30  0.64, 0.30  XP1, XN1
+wp_ri, wn_ri        0.30, 0.50  0.30, 0.50  XP2, XN2
+wp_rbb, wn_rbb      0.60, 0.30  0.60, 0.30  XP3, XN3
+wp_nand, wn_nand    0.30, 0.90  0.30, 0.90  XP4 XP5 XP6, XN4 XN5 XN6
+wp_ab, wn_ab        0.95, 0.50  0.95, 0.50  XP7, XN7
+wp_drive            1.50        1.50        XP8, drawn as two fingers of half width
+wn_drive            0.95        0.95        XN8
+wp_gb, wn_gb        0.90, 0.60  0.90, 0.60  XP9, XN9
+wp_g, wn_g          1.90, 0.95  1.90, 0.95  XP10, XN10, each drawn as two fingers of half
+                                            width
+wp_keep, wn_keep,   0.15, 0.15, 0.15, 0.15, XP11, XN11
+l_keep              0.40        0.40
+wp_rst              0.30        0.30        XP12 XP13
+=================== =========== =========== ================================================
+
+The layout is drawn by cells/st_gasp_1/st_gasp_1.tcl on the slice library,
+in four blocks from left to right: the L inverter, keeper, drivers and
+reset, then the NAND, then the R driver, reset, keeper and inverters, and
+last the AB inverter and the G buffer. XP8 and XP10 are folded because
+PMOS of 1.5 and 1.9 um do not fit the band, and XN10 is folded with XP10 so
+that each G finger pairs an NMOS and a PMOS on one gate. The nets between
+blocks (A, LB, RBB and AB) run on Metal2, and nets inside a block on four
+Metal1 rows in the gap between the bands. The generator's header holds the
+stick diagram. The pins are placed as below.
+
+===== ============== ==============
+pin   Metal2 track   Metal1 track
+===== ============== ==============
+L     3 (x 1.44)     7 (y 2.94)
+R     14 (x 6.72)    6 (y 2.52)
+G     23 (x 11.04)   6 (y 2.52)
+RN    9 (x 4.32)     5 (y 2.10)
+===== ============== ==============
+
+L is pinned near the left edge and R at the right end of the R block, so
+that R of one stage and L of the next abutted stage lie 7.2 um apart. R's
+Metal2 stub points up, clear of the A Metal2 below it. The generator labels
+A, AB, LB, RB, RBB and GB, and the netlist that ``signoff extract`` writes
+keeps them (in lower case) for the benches. The rules below shaped the
+layout, in addition to those of sections 2.3 and 3.4.
+
+- RN joins the reset devices of both wires, which lie on either side of the
+  A strap that ends the NAND. The pin check allows a pin net no Metal2 off a
+  Metal2 track, so RN crosses the strap on poly, in a space of 0.435 um
+  after the NAND that holds the RN poly contact and the A strap.
+- XN8 and XP13 share the R contact and one gate column, whose poly is cut
+  between the AB contact below (top at y = 1.83) and the RN strap above
+  (bottom at y = 2.035), 0.205 um apart against Gat.b (0.18 um).
+- A poly contact between two gates of its own net sits on a strap as high
+  as its pad, because a thin strap left notches under Gat.b.
+- Poly contact pads on neighbouring gap rows lie 0.12 um apart in height,
+  so pads of different nets in neighbouring columns need 0.134 um side by
+  side. The AB and GB inverter gates therefore stand 0.055 um further apart
+  than the least pitch.
+- A pin's 0.72 um Metal2 stub blocks the Metal2 tracks on either side of
+  it (M2.b), so each pin stands clear of the Metal2 that passes.
+
+The cell passed the drawn checks of sign-off as below, in ``signoff run
+signoff/stlib.toml --only drc,abutment,lvs,pex,lef,original`` on the sources
+of commit 014332b (signoff 1.6c, two cores).
+
+========== ==================================================================
+check      result for st_gasp_1
+========== ==================================================================
+drc        pass, no violation in the kit's KLayout deck
+abutment   pass, no violation on 150 side-by-side junctions in 16 rows
+lvs        pass, 24 devices and 6 ports match, port order as the LEF's pins
+pex        pass, st_gasp_1.wiring_fF = 11.92
+lef        pass, 12.48 by 3.78 um, 6 pins, no metal outside a PIN or OBS
+original   pass, differs from all 168 kit cells
+========== ==================================================================
+
+The cell is 26 sites wide, and its area (st_gasp_1.area_um2 of the same run)
+is 47.174 um2.
+
 4 Timing and power
 ==================
 

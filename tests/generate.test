@@ -292,5 +292,10 @@ test generate-5.2 {generator and schematic succeed on st_sstfb_1} -body {
         cells/st_sstfb_1/sizes.tcl build/schematic/st_sstfb_1.spice]
 } -result {{0 {}} {0 {}}}
 
+test generate-5.3 {generator and schematic succeed on st_gasp_1} -body {
+    list [generate st_gasp_1] [run $::tclsh tech/schematic.tcl cells/st_gasp_1/st_gasp_1.spice \
+        cells/st_gasp_1/sizes.tcl build/schematic/st_gasp_1.spice]
+} -result {{0 {}} {0 {}}}
+
 cleanupTests
 file delete -force $folder
