@@ -20,7 +20,7 @@
 # Nets between blocks:
 #   A    The NAND's N and P drains meet on a Metal1 strap in the space
 #        after the NAND. Metal2 at the height of Metal1 track 6 takes A back
-#        to the L drivers, and Metal2 at y = 1.88 on to the AB inverter.
+#        to the L drivers, and Metal2 at y = 2.05 on to the AB inverter.
 #   LB   Metal2 at track 3 from the L inverter to the NAND
 #   RBB  Metal2 at track 2, over the NMOS row, from the R inverters to the
 #        NAND
@@ -30,15 +30,15 @@
 #
 # Metal1 rows in the gap:
 #   t0  (track 3)  vias of LB and AB
-#   t1  (track 4)  L from its inverter gate to both L contacts, and the LB,
-#                  RBB, RB, AB and GB gates
+#   t1  (track 4)  L from its inverter gate to both L contacts, the LB, RBB,
+#                  RB, AB and GB gates, and the via of the A strap
 #   t2  (track 5)  RN, and the A gates of the L drivers and the AB inverter
 #   t3  (track 6)  LB to the L keeper gate, A from the NAND's PMOS to the A
 #                  strap, R to its inverter gate, G to its pin
 #
 # L is pinned on track 7 over its first contact, near the left edge, and R
 # on track 6 at the right end of its row, so that R of one stage and L of the
-# next lie about 7 um apart. RN is pinned on its own row over the NAND.
+# next lie under 7 um apart. RN is pinned on its own row over the NAND.
 #
 # XP8 and XP10 are drawn as two fingers of half width, because PMOS of 1.5
 # and 1.9 um do not fit the band, and XN10 as two fingers under those of
@@ -150,7 +150,7 @@ proc gasp::columns {} {
         [contact - VDD name n1] \
         [gate 0.13 $wn_nand $wp_nand name glb] \
         [contact A A name a2] \
-        [contact VSS VDD name vs after 0.945] \
+        [contact VSS VDD name vs after 0.86] \
         [gate 0.13 $wn_drive $wp_rst name gs] \
         [contact R R name r] \
         [gate $l_keep $wn_keep "" name gkr pc t1] \
@@ -163,7 +163,7 @@ proc gasp::columns {} {
         [contact AB AB name ab] \
         [gate 0.13 $wn_ab $wp_ab name ga] \
         [contact VSS VDD name v3] \
-        [gate 0.13 $wn_gb $wp_gb name gab after 0.34] \
+        [gate 0.13 $wn_gb $wp_gb name gab after 0.335] \
         [contact GB GB name gb] \
         [contact VSS VDD name v4] \
         [gate 0.13 $wn_half $wp_half name gg1] \
@@ -238,18 +238,20 @@ slice::pcont $at(vr) $t2
 # ----------------------------------------------------------------------------
 
 # A from the PMOS drains to the A strap after the NAND, which joins the NMOS
-# drain on the tracks over the bands. The strap stands 0.405 um right of the
-# RN contact, so that its via clears the contact's pad (M1.b).
-set x_rn [expr {$at(a2) + 0.20}]
-set x_a [expr {$x_rn + 0.405}]
-set y_a [expr {$t1 + 0.20}]
+# drain on the tracks over the bands
+set x_rn [expr {$at(a2) + 0.18}]
+set x_a [expr {$x_rn + 0.34}]
+
+# A's Metal2 to the AB inverter runs as high over AB's as the R pin's stub
+# allows, because A and AB switch at once and their coupling slows both.
+set y_a 2.05
 slice::via1 $at(a1) $t3
 gasp::drop $p A $at(a1) $t3
 slice::hwire $at(a1) $x_a $t3
 slice::vwire $x_a $k2 $k7
 slice::hwire $at(a2) $x_a $k2
 slice::hwire $at(a2) $x_a $k7
-slice::via1 $x_a $y_a
+slice::via1 $x_a $t1
 
 # LB up from its Metal2 to the LB gate
 slice::via1 $at(glb) $t0
@@ -333,6 +335,7 @@ gasp::link $n $p G $at(g)
 
 slice::hbus $at(lb) $at(glb) $t0
 slice::hbus $x_a_via $at(a1) $t3
+slice::vbus $x_a $t1 $y_a
 slice::hbus $x_a $x_ga_via $y_a
 slice::vbus $x_ga_via $y_a $t2
 slice::hbus $at(gbb) $at(rbb) $k2
