@@ -447,7 +447,7 @@ RN    9 (x 4.32)     5 (y 2.10)
 ===== ============== ==============
 
 L is pinned near the left edge and R at the right end of the R block, so
-that R of one stage and L of the next abutted stage lie 7.2 um apart. R's
+that R of one stage and L of the next abutted stage lie 6.72 um apart. R's
 Metal2 stub points up, clear of the A Metal2 below it. The generator labels
 A, AB, LB, RB, RBB and GB, and the netlist that ``signoff extract`` writes
 keeps them (in lower case) for the benches. The rules below shaped the
@@ -455,7 +455,7 @@ layout, in addition to those of sections 2.3 and 3.4.
 
 - RN joins the reset devices of both wires, which lie on either side of the
   A strap that ends the NAND. The pin check allows a pin net no Metal2 off a
-  Metal2 track, so RN crosses the strap on poly, in a space of 0.435 um
+  Metal2 track, so RN crosses the strap on poly, in a space of 0.35 um
   after the NAND that holds the RN poly contact and the A strap.
 - XN8 and XP13 share the R contact and one gate column, whose poly is cut
   between the AB contact below (top at y = 1.83) and the RN strap above
@@ -464,14 +464,17 @@ layout, in addition to those of sections 2.3 and 3.4.
   as its pad, because a thin strap left notches under Gat.b.
 - Poly contact pads on neighbouring gap rows lie 0.12 um apart in height,
   so pads of different nets in neighbouring columns need 0.134 um side by
-  side. The AB and GB inverter gates therefore stand 0.055 um further apart
+  side. The AB and GB inverter gates therefore stand 0.05 um further apart
   than the least pitch.
+- A and AB switch at once, in opposite directions, so the Metal2 that takes
+  A to the AB inverter runs at y = 2.05, 0.79 um above AB's Metal2, the
+  highest that the R pin's stub allows.
 - A pin's 0.72 um Metal2 stub blocks the Metal2 tracks on either side of
   it (M2.b), so each pin stands clear of the Metal2 that passes.
 
 The cell passed the drawn checks of sign-off as below, in ``signoff run
 signoff/stlib.toml --only drc,abutment,lvs,pex,lef,original`` on the sources
-of commit 014332b (signoff 1.6c, two cores).
+of commit 83b8c8b (signoff 1.6c, two cores).
 
 ========== ==================================================================
 check      result for st_gasp_1
@@ -479,13 +482,13 @@ check      result for st_gasp_1
 drc        pass, no violation in the kit's KLayout deck
 abutment   pass, no violation on 150 side-by-side junctions in 16 rows
 lvs        pass, 24 devices and 6 ports match, port order as the LEF's pins
-pex        pass, st_gasp_1.wiring_fF = 11.92
-lef        pass, 12.48 by 3.78 um, 6 pins, no metal outside a PIN or OBS
+pex        pass, st_gasp_1.wiring_fF = 11.82
+lef        pass, 12.00 by 3.78 um, 6 pins, no metal outside a PIN or OBS
 original   pass, differs from all 168 kit cells
 ========== ==================================================================
 
-The cell is 26 sites wide, and its area (st_gasp_1.area_um2 of the same run)
-is 47.174 um2.
+The cell is 25 sites wide, and its area (st_gasp_1.area_um2 of the same run)
+is 45.36 um2.
 
 4 Timing and power
 ==================
