@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# lane.tcl      single-track lane of a FIFO netlist, as OpenROAD links it
+# lane.tcl      single-track and GasP lanes of a FIFO netlist, as linked
 # ----------------------------------------------------------------------------
 # ST_ROOT=DIR ST_NETLIST=FILE.v openroad -no_init -no_splash -exit tests/cases/flow/lane.tcl
 
@@ -32,4 +32,28 @@ foreach instance [$block getInsts] {
 }
 dict for {name count} $nets {
     puts [list net $name $count]
+}
+
+# each GasP stage's pins and nets, then every pin on the nets of the
+# stages and of the latches
+set reached {}
+foreach instance [$block getInsts] {
+    set master [[$instance getMaster] getName]
+    if {$master ni {st_gasp_1 sg13g2_dlhq_1}} continue
+    set line [list gasp [$instance getName]]
+    foreach iterm [$instance getITerms] {
+        set net [$iterm getNet]
+        if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} continue
+        lappend line [[$iterm getMTerm] getName] [$net getName]
+        dict set reached [$net getName] $net
+    }
+    if {$master eq "st_gasp_1"} {
+        puts $line
+    }
+}
+dict for {name net} $reached {
+    foreach iterm [$net getITerms] {
+        set instance [$iterm getInst]
+        puts [list term $name [$instance getName] [[$iterm getMTerm] getName] [[$instance getMaster] getName]]
+    }
 }
