@@ -236,6 +236,22 @@ test gatelevel-3.5 {KIT unset means ihp-sg13g2} -body {
 } -match glob -result {1 {gatelevel: FAIL routed.v: no netlist */routed.v}}
 
 # ----------------------------------------------------------------------------
+# GasP lane
+# ----------------------------------------------------------------------------
+
+test gatelevel-4.1 {a GasP wire held low through reset fails} -body {
+    run [file join $cases gasp_wire_low.v]
+} -result {1 {gatelevel: FAIL gasp_wire_low.v: errors=2 (bench: 20.00 ns: reset left a wire of the GasP lane other than high)}}
+
+test gatelevel-4.2 {a G of the GasP lane held high through reset fails} -body {
+    run [file join $cases gasp_enable_high.v]
+} -result {1 {gatelevel: FAIL gasp_enable_high.v: errors=2 (bench: 20.00 ns: reset left a G of the GasP lane other than low)}}
+
+test gatelevel-4.3 {a G of the GasP lane that rises after reset fails} -body {
+    run [file join $cases gasp_enable_late.v]
+} -match glob -result {1 {gatelevel: FAIL gasp_enable_late.v: errors=* (bench: * ns: the GasP lane moved after reset)}}
+
+# ----------------------------------------------------------------------------
 # Clean-up
 # ----------------------------------------------------------------------------
 

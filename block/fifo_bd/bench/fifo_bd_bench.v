@@ -124,6 +124,11 @@ module fifo_bd_bench;
         if (checking && rout === 1'b1 && aout === 1'b0)
             fault("dout changed while rout was high");
 
+    // the GasP lane holds no token, so it never moves after reset
+    always @(dut.gasp_wire or dut.gasp_enable)
+        if (checking)
+            fault("the GasP lane moved after reset");
+
     task fault(input [8*64:1] text);
         begin
             errors = errors + 1;
@@ -238,10 +243,16 @@ module fifo_bd_bench;
             fault("reset left ain, rout or dout other than low");
         if (dut.ring_0 !== 9'b0 || dut.ring_1 !== 9'b0)
             fault("reset left a rail of the single-track lane other than low");
+        if (dut.gasp_wire !== 9'h1ff)
+            fault("reset left a wire of the GasP lane other than high");
+        if (dut.gasp_enable !== 9'h0)
+            fault("reset left a G of the GasP lane other than low");
         rst_n = 1'b1;
         #10;
         if (dut.ring_0 !== 9'b0 || dut.ring_1 !== 9'b0)
             fault("the single-track lane left its empty state after reset");
+        if (dut.gasp_wire !== 9'h1ff || dut.gasp_enable !== 9'h0)
+            fault("the GasP lane left its empty state after reset");
         checking = 1;
 
         // paced stream

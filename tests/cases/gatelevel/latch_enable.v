@@ -2,8 +2,8 @@
 // latch_enable.v      fifo_bd with latch_1_3 gated by the next stage
 // ----------------------------------------------------------------------------
 // Written by block/fifo_bd/generate.tcl (8 bits, 4 stages, a ring of nine
-// st_sstfb_1), then edited so that latch_1_3 takes g_2 for its GATE, a
-// planted fault.
+// st_sstfb_1, a ring of nine st_gasp_1), then edited so that latch_1_3
+// takes g_2 for its GATE, a planted fault.
 
 module fifo_bd (rst_n, rin, ain, din, rout, aout, dout);
     input        rst_n;
@@ -116,4 +116,97 @@ module fifo_bd (rst_n, rin, ain, din, rout, aout, dout);
     st_sstfb_1 sstfb_6 (.L0(ring_0[5]), .L1(ring_1[5]), .R0(ring_0[6]), .R1(ring_1[6]), .RN(rst_n));
     st_sstfb_1 sstfb_7 (.L0(ring_0[6]), .L1(ring_1[6]), .R0(ring_0[7]), .R1(ring_1[7]), .RN(rst_n));
     st_sstfb_1 sstfb_8 (.L0(ring_0[7]), .L1(ring_1[7]), .R0(ring_0[8]), .R1(ring_1[8]), .RN(rst_n));
+
+    wire [8:0] gasp_wire;
+    wire [8:0] gasp_enable;
+    wire [7:0] gasp_data_0;
+    wire [7:0] gasp_data_1;
+    wire [7:0] gasp_data_2;
+    wire [7:0] gasp_data_3;
+    wire [7:0] gasp_data_4;
+    wire [7:0] gasp_data_5;
+    wire [7:0] gasp_data_6;
+    wire [7:0] gasp_data_7;
+    wire [7:0] gasp_data_8;
+    st_gasp_1 gasp_0 (.L(gasp_wire[8]), .R(gasp_wire[0]), .G(gasp_enable[0]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_0_0 (.D(gasp_data_8[0]), .GATE(gasp_enable[0]), .Q(gasp_data_0[0]));
+    sg13g2_dlhq_1 gasp_latch_0_1 (.D(gasp_data_8[1]), .GATE(gasp_enable[0]), .Q(gasp_data_0[1]));
+    sg13g2_dlhq_1 gasp_latch_0_2 (.D(gasp_data_8[2]), .GATE(gasp_enable[0]), .Q(gasp_data_0[2]));
+    sg13g2_dlhq_1 gasp_latch_0_3 (.D(gasp_data_8[3]), .GATE(gasp_enable[0]), .Q(gasp_data_0[3]));
+    sg13g2_dlhq_1 gasp_latch_0_4 (.D(gasp_data_8[4]), .GATE(gasp_enable[0]), .Q(gasp_data_0[4]));
+    sg13g2_dlhq_1 gasp_latch_0_5 (.D(gasp_data_8[5]), .GATE(gasp_enable[0]), .Q(gasp_data_0[5]));
+    sg13g2_dlhq_1 gasp_latch_0_6 (.D(gasp_data_8[6]), .GATE(gasp_enable[0]), .Q(gasp_data_0[6]));
+    sg13g2_dlhq_1 gasp_latch_0_7 (.D(gasp_data_8[7]), .GATE(gasp_enable[0]), .Q(gasp_data_0[7]));
+    st_gasp_1 gasp_1 (.L(gasp_wire[0]), .R(gasp_wire[1]), .G(gasp_enable[1]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_1_0 (.D(gasp_data_0[0]), .GATE(gasp_enable[1]), .Q(gasp_data_1[0]));
+    sg13g2_dlhq_1 gasp_latch_1_1 (.D(gasp_data_0[1]), .GATE(gasp_enable[1]), .Q(gasp_data_1[1]));
+    sg13g2_dlhq_1 gasp_latch_1_2 (.D(gasp_data_0[2]), .GATE(gasp_enable[1]), .Q(gasp_data_1[2]));
+    sg13g2_dlhq_1 gasp_latch_1_3 (.D(gasp_data_0[3]), .GATE(gasp_enable[1]), .Q(gasp_data_1[3]));
+    sg13g2_dlhq_1 gasp_latch_1_4 (.D(gasp_data_0[4]), .GATE(gasp_enable[1]), .Q(gasp_data_1[4]));
+    sg13g2_dlhq_1 gasp_latch_1_5 (.D(gasp_data_0[5]), .GATE(gasp_enable[1]), .Q(gasp_data_1[5]));
+    sg13g2_dlhq_1 gasp_latch_1_6 (.D(gasp_data_0[6]), .GATE(gasp_enable[1]), .Q(gasp_data_1[6]));
+    sg13g2_dlhq_1 gasp_latch_1_7 (.D(gasp_data_0[7]), .GATE(gasp_enable[1]), .Q(gasp_data_1[7]));
+    st_gasp_1 gasp_2 (.L(gasp_wire[1]), .R(gasp_wire[2]), .G(gasp_enable[2]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_2_0 (.D(gasp_data_1[0]), .GATE(gasp_enable[2]), .Q(gasp_data_2[0]));
+    sg13g2_dlhq_1 gasp_latch_2_1 (.D(gasp_data_1[1]), .GATE(gasp_enable[2]), .Q(gasp_data_2[1]));
+    sg13g2_dlhq_1 gasp_latch_2_2 (.D(gasp_data_1[2]), .GATE(gasp_enable[2]), .Q(gasp_data_2[2]));
+    sg13g2_dlhq_1 gasp_latch_2_3 (.D(gasp_data_1[3]), .GATE(gasp_enable[2]), .Q(gasp_data_2[3]));
+    sg13g2_dlhq_1 gasp_latch_2_4 (.D(gasp_data_1[4]), .GATE(gasp_enable[2]), .Q(gasp_data_2[4]));
+    sg13g2_dlhq_1 gasp_latch_2_5 (.D(gasp_data_1[5]), .GATE(gasp_enable[2]), .Q(gasp_data_2[5]));
+    sg13g2_dlhq_1 gasp_latch_2_6 (.D(gasp_data_1[6]), .GATE(gasp_enable[2]), .Q(gasp_data_2[6]));
+    sg13g2_dlhq_1 gasp_latch_2_7 (.D(gasp_data_1[7]), .GATE(gasp_enable[2]), .Q(gasp_data_2[7]));
+    st_gasp_1 gasp_3 (.L(gasp_wire[2]), .R(gasp_wire[3]), .G(gasp_enable[3]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_3_0 (.D(gasp_data_2[0]), .GATE(gasp_enable[3]), .Q(gasp_data_3[0]));
+    sg13g2_dlhq_1 gasp_latch_3_1 (.D(gasp_data_2[1]), .GATE(gasp_enable[3]), .Q(gasp_data_3[1]));
+    sg13g2_dlhq_1 gasp_latch_3_2 (.D(gasp_data_2[2]), .GATE(gasp_enable[3]), .Q(gasp_data_3[2]));
+    sg13g2_dlhq_1 gasp_latch_3_3 (.D(gasp_data_2[3]), .GATE(gasp_enable[3]), .Q(gasp_data_3[3]));
+    sg13g2_dlhq_1 gasp_latch_3_4 (.D(gasp_data_2[4]), .GATE(gasp_enable[3]), .Q(gasp_data_3[4]));
+    sg13g2_dlhq_1 gasp_latch_3_5 (.D(gasp_data_2[5]), .GATE(gasp_enable[3]), .Q(gasp_data_3[5]));
+    sg13g2_dlhq_1 gasp_latch_3_6 (.D(gasp_data_2[6]), .GATE(gasp_enable[3]), .Q(gasp_data_3[6]));
+    sg13g2_dlhq_1 gasp_latch_3_7 (.D(gasp_data_2[7]), .GATE(gasp_enable[3]), .Q(gasp_data_3[7]));
+    st_gasp_1 gasp_4 (.L(gasp_wire[3]), .R(gasp_wire[4]), .G(gasp_enable[4]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_4_0 (.D(gasp_data_3[0]), .GATE(gasp_enable[4]), .Q(gasp_data_4[0]));
+    sg13g2_dlhq_1 gasp_latch_4_1 (.D(gasp_data_3[1]), .GATE(gasp_enable[4]), .Q(gasp_data_4[1]));
+    sg13g2_dlhq_1 gasp_latch_4_2 (.D(gasp_data_3[2]), .GATE(gasp_enable[4]), .Q(gasp_data_4[2]));
+    sg13g2_dlhq_1 gasp_latch_4_3 (.D(gasp_data_3[3]), .GATE(gasp_enable[4]), .Q(gasp_data_4[3]));
+    sg13g2_dlhq_1 gasp_latch_4_4 (.D(gasp_data_3[4]), .GATE(gasp_enable[4]), .Q(gasp_data_4[4]));
+    sg13g2_dlhq_1 gasp_latch_4_5 (.D(gasp_data_3[5]), .GATE(gasp_enable[4]), .Q(gasp_data_4[5]));
+    sg13g2_dlhq_1 gasp_latch_4_6 (.D(gasp_data_3[6]), .GATE(gasp_enable[4]), .Q(gasp_data_4[6]));
+    sg13g2_dlhq_1 gasp_latch_4_7 (.D(gasp_data_3[7]), .GATE(gasp_enable[4]), .Q(gasp_data_4[7]));
+    st_gasp_1 gasp_5 (.L(gasp_wire[4]), .R(gasp_wire[5]), .G(gasp_enable[5]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_5_0 (.D(gasp_data_4[0]), .GATE(gasp_enable[5]), .Q(gasp_data_5[0]));
+    sg13g2_dlhq_1 gasp_latch_5_1 (.D(gasp_data_4[1]), .GATE(gasp_enable[5]), .Q(gasp_data_5[1]));
+    sg13g2_dlhq_1 gasp_latch_5_2 (.D(gasp_data_4[2]), .GATE(gasp_enable[5]), .Q(gasp_data_5[2]));
+    sg13g2_dlhq_1 gasp_latch_5_3 (.D(gasp_data_4[3]), .GATE(gasp_enable[5]), .Q(gasp_data_5[3]));
+    sg13g2_dlhq_1 gasp_latch_5_4 (.D(gasp_data_4[4]), .GATE(gasp_enable[5]), .Q(gasp_data_5[4]));
+    sg13g2_dlhq_1 gasp_latch_5_5 (.D(gasp_data_4[5]), .GATE(gasp_enable[5]), .Q(gasp_data_5[5]));
+    sg13g2_dlhq_1 gasp_latch_5_6 (.D(gasp_data_4[6]), .GATE(gasp_enable[5]), .Q(gasp_data_5[6]));
+    sg13g2_dlhq_1 gasp_latch_5_7 (.D(gasp_data_4[7]), .GATE(gasp_enable[5]), .Q(gasp_data_5[7]));
+    st_gasp_1 gasp_6 (.L(gasp_wire[5]), .R(gasp_wire[6]), .G(gasp_enable[6]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_6_0 (.D(gasp_data_5[0]), .GATE(gasp_enable[6]), .Q(gasp_data_6[0]));
+    sg13g2_dlhq_1 gasp_latch_6_1 (.D(gasp_data_5[1]), .GATE(gasp_enable[6]), .Q(gasp_data_6[1]));
+    sg13g2_dlhq_1 gasp_latch_6_2 (.D(gasp_data_5[2]), .GATE(gasp_enable[6]), .Q(gasp_data_6[2]));
+    sg13g2_dlhq_1 gasp_latch_6_3 (.D(gasp_data_5[3]), .GATE(gasp_enable[6]), .Q(gasp_data_6[3]));
+    sg13g2_dlhq_1 gasp_latch_6_4 (.D(gasp_data_5[4]), .GATE(gasp_enable[6]), .Q(gasp_data_6[4]));
+    sg13g2_dlhq_1 gasp_latch_6_5 (.D(gasp_data_5[5]), .GATE(gasp_enable[6]), .Q(gasp_data_6[5]));
+    sg13g2_dlhq_1 gasp_latch_6_6 (.D(gasp_data_5[6]), .GATE(gasp_enable[6]), .Q(gasp_data_6[6]));
+    sg13g2_dlhq_1 gasp_latch_6_7 (.D(gasp_data_5[7]), .GATE(gasp_enable[6]), .Q(gasp_data_6[7]));
+    st_gasp_1 gasp_7 (.L(gasp_wire[6]), .R(gasp_wire[7]), .G(gasp_enable[7]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_7_0 (.D(gasp_data_6[0]), .GATE(gasp_enable[7]), .Q(gasp_data_7[0]));
+    sg13g2_dlhq_1 gasp_latch_7_1 (.D(gasp_data_6[1]), .GATE(gasp_enable[7]), .Q(gasp_data_7[1]));
+    sg13g2_dlhq_1 gasp_latch_7_2 (.D(gasp_data_6[2]), .GATE(gasp_enable[7]), .Q(gasp_data_7[2]));
+    sg13g2_dlhq_1 gasp_latch_7_3 (.D(gasp_data_6[3]), .GATE(gasp_enable[7]), .Q(gasp_data_7[3]));
+    sg13g2_dlhq_1 gasp_latch_7_4 (.D(gasp_data_6[4]), .GATE(gasp_enable[7]), .Q(gasp_data_7[4]));
+    sg13g2_dlhq_1 gasp_latch_7_5 (.D(gasp_data_6[5]), .GATE(gasp_enable[7]), .Q(gasp_data_7[5]));
+    sg13g2_dlhq_1 gasp_latch_7_6 (.D(gasp_data_6[6]), .GATE(gasp_enable[7]), .Q(gasp_data_7[6]));
+    sg13g2_dlhq_1 gasp_latch_7_7 (.D(gasp_data_6[7]), .GATE(gasp_enable[7]), .Q(gasp_data_7[7]));
+    st_gasp_1 gasp_8 (.L(gasp_wire[7]), .R(gasp_wire[8]), .G(gasp_enable[8]), .RN(rst_n));
+    sg13g2_dlhq_1 gasp_latch_8_0 (.D(gasp_data_7[0]), .GATE(gasp_enable[8]), .Q(gasp_data_8[0]));
+    sg13g2_dlhq_1 gasp_latch_8_1 (.D(gasp_data_7[1]), .GATE(gasp_enable[8]), .Q(gasp_data_8[1]));
+    sg13g2_dlhq_1 gasp_latch_8_2 (.D(gasp_data_7[2]), .GATE(gasp_enable[8]), .Q(gasp_data_8[2]));
+    sg13g2_dlhq_1 gasp_latch_8_3 (.D(gasp_data_7[3]), .GATE(gasp_enable[8]), .Q(gasp_data_8[3]));
+    sg13g2_dlhq_1 gasp_latch_8_4 (.D(gasp_data_7[4]), .GATE(gasp_enable[8]), .Q(gasp_data_8[4]));
+    sg13g2_dlhq_1 gasp_latch_8_5 (.D(gasp_data_7[5]), .GATE(gasp_enable[8]), .Q(gasp_data_8[5]));
+    sg13g2_dlhq_1 gasp_latch_8_6 (.D(gasp_data_7[6]), .GATE(gasp_enable[8]), .Q(gasp_data_8[6]));
+    sg13g2_dlhq_1 gasp_latch_8_7 (.D(gasp_data_7[7]), .GATE(gasp_enable[8]), .Q(gasp_data_8[7]));
 endmodule
