@@ -33,7 +33,10 @@ namespace eval flow {
     variable tap_master   st_tap_1
     variable tap_distance 13
     variable fillers      {sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 st_fill_1}
-    variable row_cells    {st_c2_1 st_ac2_1 st_sstfb_1 st_tap_1 st_fill_1}
+    variable row_cells    {st_c2_1 st_ac2_1 st_sstfb_1 st_gasp_1 st_tap_1 st_fill_1}
+
+    # row cells without a timing view
+    variable untimed      {st_sstfb_1 st_gasp_1}
 
     # ports of the timing view
     variable driver       sg13g2_buf_1
@@ -278,6 +281,7 @@ proc flow::main {} {
     variable threads
     variable driver
     variable load
+    variable untimed
 
     check_kit
     set verilog [argument ST_VERILOG]
@@ -359,14 +363,16 @@ proc flow::main {} {
     report_wire_length -summary -detailed_route
     summary $block $logic $units
 
-    # st_sstfb_1 has no timing view yet, and Icarus refuses SDF interconnect
-    # delays on its ports, so its instances leave the timing network and
-    # the SDF covers the rest of the block.
-    set untimed [instances_of $block st_sstfb_1]
-    foreach instance $untimed {
-        delete_instance [get_cells [$instance getName]]
+    # The single-track cells have no timing view yet, and Icarus refuses SDF
+    # interconnect delays on their ports, so their instances leave the
+    # timing network and the SDF covers the rest of the block.
+    foreach master $untimed {
+        set instances [instances_of $block $master]
+        foreach instance $instances {
+            delete_instance [get_cells [$instance getName]]
+        }
+        puts "flow: [llength $instances] $master instances left out of the SDF"
     }
-    puts "flow: [llength $untimed] st_sstfb_1 instances left out of the SDF"
 
     # Wire parasitics come from the global routes, with each layer's
     # resistance and capacitance from the kit's technology LEF.
