@@ -962,10 +962,26 @@ empty and close as c_i rises. A sg13g2_dlygate4sd1_1 on each request between
 stages keeps the next stage's latches open until the byte has passed the
 latches before them.
 
-The block also holds a lane of nine st_sstfb_1 in a ring, whose RN is the
-block's rst_n, so that the single-track slice is placed and routed with the
-rest. Reset empties the ring, which then stays idle, and the gate-level
-test checks that every rail of the lane is low after reset.
+The block also holds two lanes without ports of their own, so that the
+single-track cells are placed and routed with the rest. Each is a ring of
+nine stages whose RN is the block's rst_n, and neither ring is given a
+token, so reset empties it and it stays idle. In the GasP lane, the G of
+each st_gasp_1 enables a column of eight sg13g2_dlhq_1 latches, and each
+column latches the Q outputs of the column before it. Every latch input is
+therefore driven, and the lane's data goes round the ring as its tokens
+would. The lanes and the state that the gate-level test expects after reset
+are listed below.
+
+============ ===================================== ==========================
+lane         cells and nets                        after reset
+============ ===================================== ==========================
+single-track nine st_sstfb_1, rails ring_0[8:0]    every rail low
+             and ring_1[8:0]
+GasP         nine st_gasp_1, wires gasp_wire[8:0], every wire high (empty),
+             enables gasp_enable[8:0], 72          every G low, and no edge
+             sg13g2_dlhq_1 on gasp_data_0 to       in the lane for the rest
+             gasp_data_8                           of the run
+============ ===================================== ==========================
 
 The input request passes through st_ac2_1, with rin on A and rin delayed by
 two sg13g2_dlygate4sd3_1 on P. The request into the first stage therefore
@@ -1006,30 +1022,33 @@ Metal4 and Metal5 ring for the supplies. Taps are placed 26 um apart in a
 row and staggered between rows, so a well has a tie every 13 um, well
 within the kit's 20 um latch-up distance, and the 24 um of st_sstfb_1 fit
 between two taps. The detailed router runs with seed 1 on two threads, and
-two runs give the same DEF. The figures below come from ``make block`` and
-``make routecheck`` at commit 86b33e1 on two cores, printed by the flow, by
-the detailed router's wire-length table in flow.log and by the route check.
+two runs give the same DEF and SDF. The figures below come from ``make
+block`` and ``make routecheck`` at commit b5c976a on one core (``taskset -c
+6``), printed by the flow, by the detailed router's wire-length table in
+flow.log and by the route check.
 
 ========================== ==============================================
 figure                     value
 ========================== ==============================================
-instances                  314: 66 logic (9 of them st_sstfb_1), 38
-                           st_tap_1, 210 fill and decap
-core                       61.44 x 64.26 um (3948.1 um2)
-die                        76.80 x 79.38 um (6096.4 um2)
-utilisation                0.556 (logic and taps over the core)
-wire length                1506 um: 522 on Metal2, 787 on Metal3, 197 on
-                           Metal4
+instances                  673: 147 logic (among them 9 st_sstfb_1, 9
+                           st_gasp_1 and the GasP lane's 72 latches), 94
+                           st_tap_1, 432 fill and decap
+core                       92.64 x 94.50 um (8754.5 um2)
+die                        108.00 x 109.62 um (11839.0 um2)
+utilisation                0.576 (logic and taps over the core)
+wire length                4257 um: 1809 on Metal2, 2059 on Metal3, 390
+                           on Metal4
 detailed-route violations  0
-pins without access point  none of 204 signal pins (block/routecheck.tcl)
-run time                   4.1 s for the flow and the GDS merge
+pins without access point  none of 456 signal pins (block/routecheck.tcl)
+run time                   14.7 s for the flow and the GDS merge
 ========================== ==============================================
 
 The flow writes an SDF of the block at tt from the kit's typical Liberty
 and the library's, with wire parasitics estimated from the global routes.
-st_sstfb_1 has no Liberty yet, and Icarus refuses SDF interconnect delays
-on its ports, so its nine instances are taken out of the timing network
-before the SDF is written, and the SDF covers the rest of the block.
+st_sstfb_1 and st_gasp_1 have no Liberty yet, and Icarus refuses SDF
+interconnect delays on the ports of st_sstfb_1, so the 18 instances of the
+two lanes are taken out of the timing network before the SDF is written,
+and the SDF covers the rest of the block.
 
 5.3 Gate-level test and throughput
 ----------------------------------
@@ -1040,33 +1059,36 @@ annotates the SDF that the flow writes at tt. The testbench resets the
 block, sends 64 bytes from seed 3911 with random sender and receiver delays
 (slow receiver in one quarter, slow sender in another), and then 32 bytes
 with an environment that answers at once, and checks every byte in order.
+Before the stream starts, it checks both lanes against the state after reset
+given in section 5.1, once with rst_n low and once 10 ns after its release,
+and any later edge on a wire or a G of the GasP lane is counted as an error.
 Icarus annotates the kit cells and the wires from the SDF but skips every
 COND entry, so the C-elements keep the delays of their specify blocks (tt,
 96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
 latches' set-up and hold are not judged by this test.
 
-The run of ``make gatelevel`` at commit 86b33e1 passed 64 bytes in order,
-and the cycle at full rate was 2.180 ns, 459 million bytes a second. The
-input stage limits the cycle. Its loop runs from rin rising through the two
-delay gates, st_ac2_1, the AND gate, st_c2_1 and the buffer to ain, and then
-from rin falling through st_ac2_1, the AND gate, st_c2_1 and the buffer. The
-delays of that loop were summed from the same run, the kit cells' and
-wires' from routed.sdf as OpenSTA's ``report_edges -digits 4`` gives them
-(the greater value of each, as Icarus takes them) and the C-elements' from
-their specify blocks. They are listed below and come to 2.154 ns, 1.2% under
-the simulated cycle. 0.72 ns of it is the delay line, which is the margin
-given to the sender's data.
+The run of ``make gatelevel`` at commit b5c976a passed 64 bytes in order
+with both lanes empty after reset, and the cycle at full rate was 2.180 ns,
+459 million bytes a second. The input stage limits the cycle. Its loop runs
+from rin rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1
+and the buffer to ain, and then from rin falling through st_ac2_1, the AND
+gate, st_c2_1 and the buffer. The delays of that loop were summed from the
+same run, the kit cells' and wires' from routed.sdf as OpenSTA's
+``report_edges -digits 4`` gives them (the greater value of each, as Icarus
+takes them) and the C-elements' from their specify blocks. They are listed
+below and come to 2.146 ns, 1.5% under the simulated cycle. 0.71 ns of it is
+the delay line, which is the margin given to the sender's data.
 
 ==================================== ============= =============
 step                                 rin rising    rin falling
 ==================================== ============= =============
-wire from rin                        0.019 ns      0.016 ns
-valid_delay_0 and valid_delay_1      0.362 + 0.359 none
+wire from rin                        0.018 ns      0.015 ns
+valid_delay_0 and valid_delay_1      0.357 + 0.356 none
 st_ac2_1, P then A to Y              0.1946        0.2688
-sg13g2_and2_1                        0.085         0.076
+sg13g2_and2_1                        0.088         0.078
 st_c2_1, A to Y                      0.1955        0.3745
-sg13g2_buf_1 to ain                  0.099         0.105
-half loop                            1.314 ns      0.840 ns
+sg13g2_buf_1 to ain                  0.097         0.104
+half loop                            1.306 ns      0.840 ns
 ==================================== ============= =============
 
 6 Sign-off
