@@ -124,7 +124,7 @@ module fifo_bd_bench;
         if (checking && rout === 1'b1 && aout === 1'b0)
             fault("dout changed while rout was high");
 
-    // the GasP lane holds no token, so it never moves after reset
+    // GasP lane, idle after reset
     always @(dut.gasp_wire or dut.gasp_enable)
         if (checking)
             fault("the GasP lane moved after reset");
