@@ -1176,24 +1176,24 @@ row and staggered between rows, so a well has a tie every 13 um, well
 within the kit's 20 um latch-up distance, and the 24 um of st_sstfb_1 fit
 between two taps. The detailed router runs with seed 1 on two threads, and
 two runs give the same DEF and SDF. The figures below come from ``make
-block`` and ``make routecheck`` at commit b5c976a on one core (``taskset -c
-6``), printed by the flow, by the detailed router's wire-length table in
-flow.log and by the route check.
+block`` and ``make routecheck`` at commit 21698fc on two cores (``taskset
+-c 6,7``), printed by the flow, by the detailed router's wire-length table
+in flow.log and by the route check.
 
 ========================== ==============================================
 figure                     value
 ========================== ==============================================
-instances                  673: 147 logic (among them 9 st_sstfb_1, 9
+instances                  671: 147 logic (among them 9 st_sstfb_1, 9
                            st_gasp_1 and the GasP lane's 72 latches), 94
-                           st_tap_1, 432 fill and decap
+                           st_tap_1, 430 fill and decap
 core                       92.64 x 94.50 um (8754.5 um2)
 die                        108.00 x 109.62 um (11839.0 um2)
-utilisation                0.576 (logic and taps over the core)
-wire length                4257 um: 1809 on Metal2, 2059 on Metal3, 390
+utilisation                0.574 (logic and taps over the core)
+wire length                4185 um: 1893 on Metal2, 1970 on Metal3, 322
                            on Metal4
 detailed-route violations  0
 pins without access point  none of 456 signal pins (block/routecheck.tcl)
-run time                   14.7 s for the flow and the GDS merge
+run time                   10.4 s for the flow and the GDS merge
 ========================== ==============================================
 
 The flow writes an SDF of the block at tt from the kit's typical Liberty
@@ -1220,28 +1220,28 @@ COND entry, so the C-elements keep the delays of their specify blocks (tt,
 96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
 latches' set-up and hold are not judged by this test.
 
-The run of ``make gatelevel`` at commit b5c976a passed 64 bytes in order
-with both lanes empty after reset, and the cycle at full rate was 2.180 ns,
-459 million bytes a second. The input stage limits the cycle. Its loop runs
+The run of ``make gatelevel`` at commit 21698fc passed 64 bytes in order
+with both lanes empty after reset, and the cycle at full rate was 2.170 ns,
+461 million bytes a second. The input stage limits the cycle. Its loop runs
 from rin rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1
 and the buffer to ain, and then from rin falling through st_ac2_1, the AND
 gate, st_c2_1 and the buffer. The delays of that loop were summed from the
 same run, the kit cells' and wires' from routed.sdf as OpenSTA's
 ``report_edges -digits 4`` gives them (the greater value of each, as Icarus
 takes them) and the C-elements' from their specify blocks. They are listed
-below and come to 2.146 ns, 1.5% under the simulated cycle. 0.71 ns of it is
+below and come to 2.159 ns, 0.5% under the simulated cycle. 0.72 ns of it is
 the delay line, which is the margin given to the sender's data.
 
 ==================================== ============= =============
 step                                 rin rising    rin falling
 ==================================== ============= =============
-wire from rin                        0.018 ns      0.015 ns
-valid_delay_0 and valid_delay_1      0.357 + 0.356 none
+wire from rin                        0.020 ns      0.017 ns
+valid_delay_0 and valid_delay_1      0.360 + 0.357 none
 st_ac2_1, P then A to Y              0.1946        0.2688
-sg13g2_and2_1                        0.088         0.078
+sg13g2_and2_1                        0.090         0.080
 st_c2_1, A to Y                      0.1955        0.3745
-sg13g2_buf_1 to ain                  0.097         0.104
-half loop                            1.306 ns      0.840 ns
+sg13g2_buf_1 to ain                  0.098         0.104
+half loop                            1.315 ns      0.844 ns
 ==================================== ============= =============
 
 6 Sign-off
