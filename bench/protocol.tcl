@@ -600,16 +600,9 @@ proc protocol::quiet {aggressor} {
     return $result
 }
 
-# least margins of the reset row as fractions of the supply, {rails states}, over the window
-# after the release: state nodes idle and rails within the band of empty at
-# every sample, or for a rail only at quiet samples and within the noise
-# margin of INV_LO's switching point elsewhere
-proc protocol::reset {waves supply switch release window} {
-    variable reset_rails
-    variable reset_states
-    variable reset_active
-    variable band
-    variable margin
+# indices of the samples in the window of the given length after the reset
+# release, and of the quiet samples among them, as {inside quiet}
+proc protocol::reset_samples {waves release window} {
     set times [vector $waves time]
     set quiet [quiet [vector $waves v(agg)]]
     set stop [expr {$release + $window}]
@@ -630,34 +623,62 @@ proc protocol::reset {waves supply switch release window} {
     if {![llength $inside]} {
         error "no sample lies in the reset window from [format %.6g $release] s to [format %.6g $stop] s"
     }
+
+    # A window without a quiet sample would leave the band unjudged.
     set quiet_inside [lmap index $quiet {
         if {$index ni $inside} continue
         set index
     }]
+    if {![llength $quiet_inside]} {
+        error "no quiet sample lies in the reset window from [format %.6g $release] s to [format %.6g $stop] s"
+    }
+    return [list $inside $quiet_inside]
+}
+
+# least margin of a vector at the given sample indices, as a fraction of the
+# supply: above or below a level, or within the band of it (near)
+proc protocol::least_margin {values indices supply level side} {
+    variable band
+    set least Inf
+    foreach index $indices {
+        set value [lindex $values $index]
+        switch -- $side {
+            above { set here [expr {($value - $level) / $supply}] }
+            below { set here [expr {($level - $value) / $supply}] }
+            near  { set here [expr {$band - abs($value - $level) / $supply}] }
+            default { error "unknown side $side" }
+        }
+        set least [expr {min($least, $here)}]
+    }
+    return $least
+}
+
+# least margins of the reset row as fractions of the supply, {rails states}, over the window
+# after the release: state nodes idle and rails within the band of empty at
+# every sample, or for a rail only at quiet samples and within the noise
+# margin of INV_LO's switching point elsewhere
+proc protocol::reset {waves supply switch release window} {
+    variable reset_rails
+    variable reset_states
+    variable reset_active
+    variable band
+    variable margin
+    lassign [reset_samples $waves $release $window] inside quiet
 
     set rails Inf
     foreach name $reset_rails {
         set values [vector $waves $name]
-        foreach index $inside {
-            set value [lindex $values $index]
-            set rails [expr {min($rails, ($switch - $margin * $supply - $value) / $supply)}]
-        }
-        foreach index $quiet_inside {
-            set rails [expr {min($rails, $band - abs([lindex $values $index]) / $supply)}]
-        }
+        set rails [expr {min($rails,
+            [least_margin $values $inside $supply [expr {$switch - $margin * $supply}] below],
+            [least_margin $values $quiet $supply 0 near])}]
     }
     set states Inf
     foreach name $reset_states {
-        set values [vector $waves $name]
-        foreach index $inside {
-            set states [expr {min($states, [lindex $values $index] / $supply - (1 - $band))}]
-        }
+        set states [expr {min($states,
+            [least_margin [vector $waves $name] $inside $supply [expr {(1 - $band) * $supply}] above])}]
     }
     foreach name $reset_active {
-        set values [vector $waves $name]
-        foreach index $inside {
-            set states [expr {min($states, $band - abs([lindex $values $index]) / $supply)}]
-        }
+        set states [expr {min($states, [least_margin [vector $waves $name] $inside $supply 0 near])}]
     }
     return [list $rails $states]
 }
