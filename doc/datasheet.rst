@@ -945,6 +945,118 @@ With this C and the divider's bump, the least value of sstfb_never_floats
 comes to 31.35 uS at tt and 31.37 uS at ss, and the row takes 31.4 uS. Every
 floats_us of section 4.5.2 lies above it.
 
+4.7 Reset row of st_gasp_1
+--------------------------
+
+The reset of st_gasp_1 is judged by bench/protocol_gasp.sp, which signoff
+runs as the bench protocol_gasp at tt and ss and at the two channel loads of
+section 4.5. The deck holds a ring of three st_gasp_1, in which the stage
+under test sits between two neighbours. Its L wire runs from RLS at the left
+stage's R pin to RLR at its own L pin, and its R wire from RRS at its R pin
+to RRR at the right stage's L pin. These two wires carry the load of the run
+and its free-running aggressor, and the wire XR from the right stage back to
+the left one abuts the pins. Each G drives 25 fF, which stands for the
+enables of eight sg13g2_dlhq_1 (2.28 fF each in the kit's typical Liberty)
+and their wire. A probe stage with L and R on one swept source gives the
+switching points of the LB and RB inverters, which receive the wires.
+bench/protocol_gasp.tcl reads the log and the waveform file and prints the
+figures.
+
+Every wire starts full (low) and every A active (low), both set by
+``.ic``. RN is low for 2 ns and reaches VDD at 2.05 ns, the release, and the
+row is judged over the 20 ns that follow. While RN is low, XP6 lifts A, so
+both drivers (XP8, XN8) turn off, and the reset devices XP12 and XP13 of the
+two stages on a wire pull it high against the keeper XN11 of the stage that
+drove it. XN11 turns off once the wire passes the switching point of RB.
+
+A node lies in the band of a rail when it is within 5% of VDD of that rail,
+on either side, so a wire pushed more than 5% above VDD is out of the band.
+The parts of the row are listed below. A margin is a fraction of VDD, and
+reset_margin is the least of the four margins.
+
+================== ========================================= ==============
+figure             passes when                               judged at
+================== ========================================= ==============
+reset_wires        every wire lies in the band of VDD        quiet samples
+reset_noise        every wire stays 20% of VDD above the     every sample
+                   switching point of the inverter that
+                   receives it
+reset_nand         every A stays above 95% of VDD            every sample
+reset_enable       every G lies in the band of VSS           every sample
+reset_transactions no A falls through half of VDD            the window
+================== ========================================= ==============
+
+A quiet sample is the last sample before an aggressor edge starts. RLR, RRR and the L pin of XR are received by
+LB, and RLS, RRS and the R pin of XR by RB, so XR is judged against the
+higher of the two switching points. A transaction is a firing of the NAND of
+any of the three stages, counted as an interval of A below half of VDD that
+overlaps the window. The row gasp_reset binds reset_margin and
+gasp_reset_transactions binds reset_transactions, each with its limit in
+signoff/stlib.toml. The switching points are printed by the stretch rows
+gasp_lb_switch and gasp_rb_switch.
+
+4.7.1 Figures
+~~~~~~~~~~~~~
+
+The figures are listed below. Each corner is one run, ``signoff sim
+signoff/stlib.toml protocol_gasp --corner CORNER --schematic --at
+load=0,1``, on the filled schematic of the sizes in cells/st_gasp_1/sizes.tcl
+and the bench and reader of commit 7c11e31, with st_gasp_1 added to the
+cell list of signoff/stlib.toml. Margins are fractions of VDD, and the
+figures marked none have no row of their own.
+
+================== ======================= ========== ========== ========== ==========
+figure             row                     tt, least  tt,        ss, least  ss,
+                                                      greatest              greatest
+================== ======================= ========== ========== ========== ==========
+reset_margin       gasp_reset              0.0453     -0.0014    0.0376     -0.0362
+reset_wires        none                    0.0453     -0.0014    0.0376     -0.0362
+reset_noise        none                    0.282      0.135      0.278      0.143
+reset_nand         none                    0.0496     0.0442     0.0496     0.0414
+reset_enable       none                    0.0500     0.0500     0.0500     0.0500
+reset_transactions gasp_reset_transactions 0          0          0          0
+lb_switch_v        gasp_lb_switch          0.622      0.622      0.564      0.564
+rb_switch_v        gasp_rb_switch          0.558      0.558      0.503      0.503
+================== ======================= ========== ========== ========== ==========
+
+Every wire passes 95% of VDD within 0.20 ns (tt) and 0.31 ns (ss) of the
+start, at both loads. After the release no transaction follows, every A and
+G stays idle, and every wire keeps its noise margin. At the least load
+the release itself sets reset_wires. RN rises through the gates of XP12 and
+XP13 and lifts every wire above VDD (to 1.2535 V at tt and 1.1334 V at ss),
+and the keeper has brought it back to 1.2056 V (tt) and 1.0934 V (ss) by the
+first quiet sample at 2.4 ns.
+
+At the greatest load gasp_reset fails at both corners, on reset_wires alone.
+After the release an empty wire is held only by the keeper XP11 of the stage
+whose L pin it reaches (0.15/0.40 um), because XP8 and the reset devices are
+off. Each aggressor edge moves the loaded wire by about 0.2 V, and the
+keeper does not bring it back into the band within the 0.95 ns to the next
+edge. In the printed rows of the last cycle, the wire's distance from VDD
+decays with a time constant of 0.66 ns (above VDD) and 0.75 ns (below) at
+tt, and 1.08 ns and 1.27 ns at ss. The wire never settles. At tt it swings
+between 1.023 and 1.421 V, and its least margin of -0.0014 is at 3.35 ns,
+when it still lies 62 mV above VDD. At ss it swings between 0.934 and
+1.286 V, and the quiet samples find it at up to 7.0% below VDD and 8.6%
+above. The sizes and the limit are kept as they are.
+
+The row fails when the reset devices lose to the keeper of a full wire. In a
+scratch copy of the four runs with XP12 and XP13 narrowed to 0.15 um and
+lengthened to 0.50 um, every wire stayed full at both corners and loads
+(reset_margin -0.950 to -0.966). At 0.15/0.30 um and ss, the four loaded
+wires of the greatest load were still at 0.28 V at the release, and 63
+transactions followed.
+
+4.7.2 Comparison
+~~~~~~~~~~~~~~~~
+
+reset_margin of the run at tt and the greatest load was worked out once
+apart from the reader, from the printed rows of its waveform file. The
+least quiet sample of every wire is RLS at 3.35 ns, the last row before the
+aggressor's fall starts, at 1.2617039 V. Its margin is the band less its
+distance from VDD, 0.05 - 0.0617039 / 1.2 = -0.0014199, and the reader
+printed -0.0014199, a difference of 0.
+
 5 Routed block
 ==============
 
