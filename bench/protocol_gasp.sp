@@ -19,7 +19,7 @@ Vagg   agg    0  pulse(0 {vdd} 0.5n 125p 125p 0.825n 1.9n)
 * The stage under test (dut) sits between its two neighbours in a ring of
 * three. Its L wire runs from rls to rlr, its R wire from rrs to rrr, and the
 * wire xr from the right stage back to the left one abuts the pins. Every
-* wire starts full and every A active when RN is released at 2.05 ns.
+* wire starts full and every A active, and RN is released at 2.05 ns.
 Xreset_left  xr   rls  rg_left   rst_rn  vdd  0  st_gasp_1
 Xreset_dut   rlr  rrs  rg_dut    rst_rn  vdd  0  st_gasp_1
 Xreset_right rrr  xr   rg_right  rst_rn  vdd  0  st_gasp_1
