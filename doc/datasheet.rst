@@ -1149,33 +1149,31 @@ gasp_lb_switch and gasp_rb_switch.
 ~~~~~~~~~~~~~
 
 The figures are listed below. Each corner is one run, ``signoff sim
-signoff/stlib.toml protocol_gasp --corner CORNER --schematic --at
-load=0,1``, on the filled schematic of the sizes in cells/st_gasp_1/sizes.tcl
-and the bench and reader of commit 7c11e31, with st_gasp_1 added to the
-cell list of signoff/stlib.toml. Margins are fractions of VDD, and the
-figures marked none have no row of their own.
+signoff/stlib.toml protocol_gasp --corner CORNER``, on the netlist that
+signoff extracts from the layout of section 3.5 at commit a3409e8. Margins
+are fractions of VDD, and the figures marked none have no row of their own.
 
 ================== ======================= ========== ========== ========== ==========
 figure             row                     tt, least  tt,        ss, least  ss,
                                                       greatest              greatest
 ================== ======================= ========== ========== ========== ==========
-reset_margin       gasp_reset              0.0453     -0.0014    0.0376     -0.0362
-reset_wires        none                    0.0453     -0.0014    0.0376     -0.0362
-reset_noise        none                    0.282      0.135      0.278      0.143
-reset_nand         none                    0.0496     0.0442     0.0496     0.0414
+reset_margin       gasp_reset              0.0453     -0.0019    0.0390     -0.0352
+reset_wires        none                    0.0453     -0.0019    0.0390     -0.0352
+reset_noise        none                    0.282      0.142      0.278      0.149
+reset_nand         none                    0.0498     0.0428     0.0498     0.0395
 reset_enable       none                    0.0500     0.0500     0.0500     0.0500
 reset_transactions gasp_reset_transactions 0          0          0          0
 lb_switch_v        gasp_lb_switch          0.622      0.622      0.564      0.564
 rb_switch_v        gasp_rb_switch          0.558      0.558      0.503      0.503
 ================== ======================= ========== ========== ========== ==========
 
-Every wire passes 95% of VDD within 0.20 ns (tt) and 0.31 ns (ss) of the
-start, at both loads. After the release no transaction follows, every A and
-G stays idle, and every wire keeps its noise margin. At the least load
-the release itself sets reset_wires. RN rises through the gates of XP12 and
-XP13 and lifts every wire above VDD (to 1.2535 V at tt and 1.1334 V at ss),
-and the keeper has brought it back to 1.2056 V (tt) and 1.0934 V (ss) by the
-first quiet sample at 2.4 ns.
+Every wire first reaches 95% of VDD within 0.63 ns of the start. After the
+release no transaction follows, every A and G stays idle, and every wire
+keeps its noise margin. At the least load the release itself sets
+reset_wires. RN rises through the gates of XP12 and XP13 and lifts every
+wire above VDD (to 1.2448 V at tt and 1.1249 V at ss), and the keeper has
+brought it back to 1.2057 V (tt) and 1.0919 V (ss) by the first quiet sample
+at 2.4 ns.
 
 At the greatest load gasp_reset fails at both corners, on reset_wires alone.
 After the release an empty wire is held only by the keeper XP11 of the stage
@@ -1183,19 +1181,18 @@ whose L pin it reaches (0.15/0.40 um), because XP8 and the reset devices are
 off. Each aggressor edge moves the loaded wire by about 0.2 V, and the
 keeper does not bring it back into the band within the 0.95 ns to the next
 edge. In the printed rows of the last cycle, the wire's distance from VDD
-decays with a time constant of 0.66 ns (above VDD) and 0.75 ns (below) at
-tt, and 1.08 ns and 1.27 ns at ss. The wire never settles. At tt it swings
-between 1.023 and 1.421 V, and its least margin of -0.0014 is at 3.35 ns,
-when it still lies 62 mV above VDD. At ss it swings between 0.934 and
-1.286 V, and the quiet samples find it at up to 7.0% below VDD and 8.6%
+decays with a time constant of 0.69 ns (above VDD) and 0.78 ns (below) at
+tt, and 1.12 ns and 1.32 ns at ss. The wire never settles. At tt it swings
+between 1.032 and 1.412 V, and its least margin of -0.0019 is at 3.35 ns,
+when it still lies 62 mV above VDD. At ss it swings between 0.941 and
+1.277 V, and the quiet samples find it at up to 6.8% below VDD and 8.5%
 above. The sizes and the limit are kept as they are.
 
 The row fails when the reset devices lose to the keeper of a full wire. In a
-scratch copy of the four runs with XP12 and XP13 narrowed to 0.15 um and
-lengthened to 0.50 um, every wire stayed full at both corners and loads
-(reset_margin -0.950 to -0.966). At 0.15/0.30 um and ss, the four loaded
-wires of the greatest load were still at 0.28 V at the release, and 63
-transactions followed.
+copy of the four runs, with XP12 and XP13 of the extracted netlist narrowed
+to 0.15 um and lengthened to 0.50 um, every wire stayed full at both corners
+and loads (reset_margin -0.950 to -0.967). At 0.15/0.30 um the wires stayed
+full at ss at both loads, and at tt the greatest load gave -0.0424.
 
 4.7.2 Comparison
 ~~~~~~~~~~~~~~~~
@@ -1203,9 +1200,9 @@ transactions followed.
 reset_margin of the run at tt and the greatest load was worked out once
 apart from the reader, from the printed rows of its waveform file. The
 least quiet sample of every wire is RLS at 3.35 ns, the last row before the
-aggressor's fall starts, at 1.2617039 V. Its margin is the band less its
-distance from VDD, 0.05 - 0.0617039 / 1.2 = -0.0014199, and the reader
-printed -0.0014199, a difference of 0.
+aggressor's fall starts, at 1.2623319 V. Its margin is the band less its
+distance from VDD, 0.05 - 0.0623319 / 1.2 = -0.0019433, and the reader
+printed -0.0019433, a difference of 0.
 
 5 Routed block
 ==============
