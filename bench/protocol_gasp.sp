@@ -48,9 +48,10 @@ Carrr  rrr   agg   {2.5f*load}
 * ----------------------------------------------------------------------------
 * Latch-enable loads
 * ----------------------------------------------------------------------------
-* Each G drives eight enable pins of sg13g2_dlhq_1 (2.28 fF each in the
-* kit's typical Liberty) and their wire, lumped as 25 fF.
-.param g_load = 25f
+* Each G drives the ring bench's lumped load of a latch column: eight enable
+* pins of sg13g2_dlhq_1 (2.28 fF each in the kit's typical Liberty) and 6 fF
+* of Metal2 for a column of eight rows.
+.param g_load = 24.3f
 Cg_left  rg_left   0  {g_load}
 Cg_dut   rg_dut    0  {g_load}
 Cg_right rg_right  0  {g_load}

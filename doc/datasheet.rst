@@ -1105,9 +1105,8 @@ under test sits between two neighbours. Its L wire runs from RLS at the left
 stage's R pin to RLR at its own L pin, and its R wire from RRS at its R pin
 to RRR at the right stage's L pin. These two wires carry the load of the run
 and its free-running aggressor, and the wire XR from the right stage back to
-the left one abuts the pins. Each G drives 25 fF, which stands for the
-enables of eight sg13g2_dlhq_1 (2.28 fF each in the kit's typical Liberty)
-and their wire. A probe stage with L and R on one swept source gives the
+the left one abuts the pins. Each G drives the lumped load of the ring bench,
+the enables of eight sg13g2_dlhq_1 and their wire. A probe stage with L and R on one swept source gives the
 switching points of the LB and RB inverters, which receive the wires.
 bench/protocol_gasp.tcl reads the log and the waveform file and prints the
 figures.
