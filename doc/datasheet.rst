@@ -1149,7 +1149,7 @@ gasp_lb_switch and gasp_rb_switch.
 
 The figures are listed below. Each corner is one run, ``signoff sim
 signoff/stlib.toml protocol_gasp --corner CORNER``, on the netlist that
-signoff extracts from the layout of section 3.5 at commit a3409e8. Margins
+signoff extracts from the layout of section 3.5 at commit 0d03fd0. Margins
 are fractions of VDD, and the figures marked none have no row of their own.
 
 ================== ======================= ========== ========== ========== ==========
