@@ -1106,8 +1106,9 @@ stage's R pin to RLR at its own L pin, and its R wire from RRS at its R pin
 to RRR at the right stage's L pin. These two wires carry the load of the run
 and its free-running aggressor, and the wire XR from the right stage back to
 the left one abuts the pins. Each G drives the lumped load of the ring bench,
-the enables of eight sg13g2_dlhq_1 and their wire. A probe stage with L and R on one swept source gives the
-switching points of the LB and RB inverters, which receive the wires.
+the enables of eight sg13g2_dlhq_1 and their wire. A probe stage with L and
+R on one swept source gives the switching points of the LB and RB
+inverters, which receive the wires.
 bench/protocol_gasp.tcl reads the log and the waveform file and prints the
 figures.
 
@@ -1135,9 +1136,9 @@ reset_enable       every G lies in the band of VSS           every sample
 reset_transactions no A falls through half of VDD            the window
 ================== ========================================= ==============
 
-A quiet sample is the last sample before an aggressor edge starts. RLR, RRR and the L pin of XR are received by
-LB, and RLS, RRS and the R pin of XR by RB, so XR is judged against the
-higher of the two switching points. A transaction is a firing of the NAND of
+A quiet sample is the last sample before an aggressor edge starts. RLR,
+RRR and the L pin of XR are received by LB, and RLS, RRS and the R pin of XR
+by RB, so XR is judged against the higher of the two switching points. A transaction is a firing of the NAND of
 any of the three stages, counted as an interval of A below half of VDD that
 overlaps the window. The row gasp_reset binds reset_margin and
 gasp_reset_transactions binds reset_transactions, each with its limit in
@@ -1198,10 +1199,16 @@ full at ss at both loads, and at tt the greatest load gave -0.0424.
 
 reset_margin of the run at tt and the greatest load was worked out once
 apart from the reader, from the printed rows of its waveform file. The
-least quiet sample of every wire is RLS at 3.35 ns, the last row before the
-aggressor's fall starts, at 1.2623319 V. Its margin is the band less its
-distance from VDD, 0.05 - 0.0623319 / 1.2 = -0.0019433, and the reader
-printed -0.0019433, a difference of 0.
+least quiet sample of every wire is that of RLS at 3.35 ns, the last row
+before the aggressor's fall starts, and its margin is the band less the
+wire's distance from VDD. The comparison is given below.
+
+============ ============ ========== ========== ========== ==============================
+figure       run          bench      worked out difference worked out from
+============ ============ ========== ========== ========== ==============================
+reset_margin tt, greatest -0.0019433 -0.0019433 0          RLS at 3.35 ns, 1.2623319 V,
+                                                           0.05 - 0.0623319 / 1.2
+============ ============ ========== ========== ========== ==============================
 
 5 Routed block
 ==============
