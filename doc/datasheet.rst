@@ -407,7 +407,10 @@ on L, XP13 on R) must overpower. The keepers are the only devices longer
 than 0.13 um.
 
 The sizes of st_gasp_1 are listed below, from cells/st_gasp_1/sizes.tcl,
-beside the first sizing of sizes.first.tcl, with which they agree.
+beside the first sizing of sizes.first.tcl. The keepers are twice their
+first width, because at the first width the reset row failed at the greatest
+load (section 4.7): the keeper that holds an empty wire did not bring it back
+within 5% of VDD between two aggressor edges.
 
 =================== =========== =========== ================================================
 size                value um    first um    devices
@@ -422,7 +425,7 @@ wn_drive            0.95        0.95        XN8
 wp_gb, wn_gb        0.90, 0.60  0.90, 0.60  XP9, XN9
 wp_g, wn_g          1.90, 0.95  1.90, 0.95  XP10, XN10, each drawn as two fingers of half
                                             width
-wp_keep, wn_keep,   0.15, 0.15, 0.15, 0.15, XP11, XN11
+wp_keep, wn_keep,   0.30, 0.30, 0.15, 0.15, XP11, XN11
 l_keep              0.40        0.40
 wp_rst              0.30        0.30        XP12 XP13
 =================== =========== =========== ================================================

@@ -18,7 +18,7 @@ set wp_gb       0.90
 set wn_gb       0.60
 set wp_g        1.90
 set wn_g        0.95
-set wp_keep     0.15
-set wn_keep     0.15
+set wp_keep     0.30
+set wn_keep     0.30
 set l_keep      0.40
 set wp_rst      0.30
