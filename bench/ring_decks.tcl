@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ring_decks.tcl      writes the ring decks of st_sstfb_1
+# ring_decks.tcl      writes the ring decks of st_sstfb_1 and st_gasp_1
 # ----------------------------------------------------------------------------
 
 namespace eval ringdecks {
@@ -15,6 +15,20 @@ namespace eval ringdecks {
     }
     variable counts {one 1 two 2 three 3 four 4}
     variable rule   "* [string repeat - 76]"
+
+    # deck word, warm-up, counted transactions, then the wires that hold the
+    # tokens of the GasP ring
+    variable gasp_decks {
+        one   2  3 {0}
+        two   4 20 {0 4}
+        three 4 20 {0 3 6}
+        four  4 20 {0 2 4 6}
+    }
+
+    # Each G drives the enables of a column of eight sg13g2_dlhq_1 and their
+    # wire, lumped: 8 x 2.28 fF (GATE in the kit's typical Liberty) and 6 fF
+    # for a Metal2 column of eight rows.
+    variable latch_load 24.3f
 }
 
 # ----------------------------------------------------------------------------
@@ -217,8 +231,176 @@ proc ringdecks::deck {word warmup transactions rings} {
     return "[join $sections \n\n]\n\n.end\n"
 }
 
+# ----------------------------------------------------------------------------
+# GasP rings
+# ----------------------------------------------------------------------------
+
+# nine stages with their latch loads, supply meter, transaction counter and
+# initial wire levels
+proc ringdecks::gasp_ring {ring tokens} {
+    variable stages
+    variable latch_load
+    set count [llength $tokens]
+    set lines {}
+    if {$count == 1} {
+        lappend lines "* $ring: one token, on wire $tokens"
+    } else {
+        lappend lines "* $ring: $count tokens, on wires $tokens"
+    }
+
+    lappend lines [format "%-12s %-13s %-13s %s" V$ring vdd ${ring}_vdd 0]
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        set before [expr {($stage + $stages - 1) % $stages}]
+        lappend lines [format "%-12s %-11s %-11s %-11s rn  %-11s 0  st_gasp_1" \
+            X${ring}_$stage ${ring}_w$before ${ring}_w$stage ${ring}_g$stage ${ring}_vdd]
+    }
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend lines [format "%-12s %-13s %-13s %s" C${ring}_g$stage ${ring}_g$stage 0 $latch_load]
+    }
+    lappend lines [format "%-12s %-13s %-13s %-13s %s" F$ring 0 ${ring}_charge V$ring 1]
+    lappend lines [format "%-12s %-13s %-13s %s" C$ring ${ring}_charge 0 1p]
+    lappend lines [format "%-12s %-13s %-13s %s" B$ring 0 ${ring}_count \
+        "I=1p*max(ddt(tanh(10-v(${ring}_w0)*{20/vdd})),0)/2"]
+    lappend lines [format "%-12s %-13s %-13s %s" C${ring}_count ${ring}_count 0 1p]
+
+    # a low wire holds a token
+    set levels {}
+    for {set wire 0} {$wire < $stages} {incr wire} {
+        lappend levels "v(${ring}_w$wire)=[expr {$wire in $tokens ? "0" : "{vdd}"}]"
+    }
+    lappend levels "v(${ring}_charge)=0" "v(${ring}_count)=0"
+    for {set index 0} {$index < [llength $levels]} {incr index 4} {
+        set group [join [lrange $levels $index [expr {$index + 3}]]]
+        lappend lines [expr {$index == 0 ? ".ic $group" : "+   $group"}]
+    }
+    return [join $lines \n]
+}
+
+proc ringdecks::ring3 {} {
+    set lines {}
+    for {set stage 0} {$stage < 3} {incr stage} {
+        set next [expr {($stage + 1) % 3}]
+        lappend lines [format "%-12s %-11s %-11s vdd  0  sg13g2_inv_1" Xring3_$stage ring3_$next ring3_$stage]
+    }
+    lappend lines [format "%-12s %-13s %-13s %s" Bring3 0 ring3_count \
+        "I=1p*max(ddt(tanh(v(ring3_0)*{20/vdd}-10)),0)/2"]
+    lappend lines [format "%-12s %-13s %-13s %s" Cring3 ring3_count 0 1p]
+    lappend lines ".ic v(ring3_0)=0 v(ring3_1)={vdd} v(ring3_2)=0 v(ring3_count)=0"
+    return [join $lines \n]
+}
+
+proc ringdecks::gasp_control {word warmup transactions tokens} {
+    variable stages
+    set ring $word
+    set lines {}
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" ""
+    foreach {name value} [list stages $stages warmup $warmup transactions $transactions \
+            inverters 5 periods 10] {
+        lappend lines [format "let %-12s = %s" $name $value]
+    }
+    lappend lines [format "let %-12s = %s" last "warmup + transactions"]
+    lappend lines [format "let %-12s = %s" end "last - 0.2"]
+    lappend lines [format "let %-12s = %s" ceiling "6 * last"]
+    lappend lines [format "let %-12s = %s" fo4_end "2 + periods"]
+    lappend lines [format "let %-12s = %s" fo4_stop "fo4_end - 0.2"]
+    lappend lines ""
+
+    lappend lines \
+        "* Stop once the ring has counted its transactions and both references" \
+        "* their periods, or, when the ring has stopped, once the FO4 reference has" \
+        "* counted six periods for each transaction. A count passes last - 0.5 as" \
+        "* its last fall crosses half the supply." \
+        "stop when v(${ring}_count) > \$&end when v(fo4_count) > \$&fo4_stop when v(ring3_count) > \$&fo4_stop" \
+        "stop when v(fo4_count) > \$&ceiling" \
+        "" \
+        "* The 10 ps step is ngspice's largest and sets the accuracy. The stops" \
+        "* end the run long before 1 us." \
+        "tran 10p 1u" \
+        "" \
+        "* ngspice reports a stop as 'Too many iterations without convergence' and" \
+        "* 'tran simulation interrupted'. The points up to the stop stand as computed." \
+        "" \
+        "let supply = v(vdd)\[0\]" \
+        "let half   = supply / 2"
+    foreach name {supply stages warmup transactions inverters periods} {
+        lappend lines "echo $name = \$&$name"
+    }
+
+    # One wire a channel, so the reader takes no token values.
+    lappend lines "echo rails = 1" "" \
+        "echo ${ring}_tokens = [llength $tokens]" \
+        "let ${ring}_coulombs = v(${ring}_charge) * 1e-12"
+    foreach {name fall} {time_first warmup time_last last} {
+        lappend lines "meas tran ${ring}_$name when v(${ring}_w0)=\$&half fall=\$&$fall"
+    }
+    foreach {name fall} {charge_first warmup charge_last last} {
+        lappend lines "meas tran ${ring}_$name find ${ring}_coulombs when v(${ring}_w0)=\$&half fall=\$&$fall"
+    }
+
+    lappend lines "" \
+        "meas tran idle_current avg i(vidle)" \
+        "meas tran fo4_first when v(fo4_0)=\$&half rise=2" \
+        "meas tran fo4_last when v(fo4_0)=\$&half rise=\$&fo4_end" \
+        "meas tran ring3_first when v(ring3_0)=\$&half rise=2" \
+        "meas tran ring3_last when v(ring3_0)=\$&half rise=\$&fo4_end"
+    if {[llength $tokens] == 1} {
+        lappend lines "" \
+            "* A and G of stage 4 in the second pass of the token" \
+            "meas tran a_fall when v(x${ring}_4.a)=\$&half fall=2" \
+            "meas tran a_rise when v(x${ring}_4.a)=\$&half rise=2" \
+            "meas tran g_rise when v(${ring}_g4)=\$&half rise=2" \
+            "meas tran g_fall when v(${ring}_g4)=\$&half fall=2"
+    }
+    lappend lines "" "wrdata wires v(${ring}_w0)" .endc
+    return [join $lines \n]
+}
+
+proc ringdecks::gasp_deck {word warmup transactions tokens} {
+    set noun [expr {[llength $tokens] == 1 ? "one token" : "$word tokens"}]
+    set sections {}
+    lappend sections "* ring_gasp_$word: nine-stage ring of st_gasp_1 with $noun\n[title "ring_gasp_$word.sp      nine-stage ring of st_gasp_1 with $noun"]\n* Generated by bench/ring_decks.tcl."
+    lappend sections "[title {Supply and reset}]\nVdd   vdd  0  {vdd}\nVrn   rn   0  {vdd}"
+
+    lappend sections "[title Ring]
+* Stage j takes wire j-1 as L and drives wire j as R, and a low wire holds a
+* token. Each G drives the lumped load of a latch column. The ring draws its
+* supply through a 0 V source whose current is integrated on 1 pF, so the
+* charge node reads picocoulombs. The count node rises by one as wire 0 falls
+* through a narrow band around half the supply, which is a token arriving.
+* Tokens are placed by .ic on the wires alone, and the stages' internal
+* nodes settle from them in the operating point.
+
+[gasp_ring $word $tokens]"
+
+    lappend sections "[title Leakage]
+* One idle stage whose R wire is its own L wire, held empty.
+[format "%-12s %-13s %-13s %s" Vidle vdd idle_vdd 0]
+[format "%-12s %-11s %-11s %-11s rn  %-11s 0  st_gasp_1" Xidle idle idle idle_g idle_vdd]
+.ic v(idle)={vdd}"
+
+    lappend sections "[title {FO4 reference}]
+* Five sg13g2_inv_1 in a ring, each driving the next and three more. The
+* count node rises by one each period and bounds the run when the ring stops.
+* signoff supplies the kit's inverter, extracted from its layout unless the
+* run is on the schematic.
+[reference]"
+
+    lappend sections "[title {Three-inverter ring}]
+* Three sg13g2_inv_1 in a ring, each driving the next alone. A GasP stage
+* is designed to run at about the speed of this ring.
+[ring3]"
+
+    lappend sections "[title {Run and measures}]\n[gasp_control $word $warmup $transactions $tokens]"
+    return "[join $sections \n\n]\n\n.end\n"
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
 proc ringdecks::main {arguments} {
     variable decks
+    variable gasp_decks
     if {[llength $arguments] > 1} {
         puts stderr "usage: tclsh bench/ring_decks.tcl \[FOLDER\]"
         return 2
@@ -231,6 +413,12 @@ proc ringdecks::main {arguments} {
         set path [file join $folder ring_sstfb_$word.sp]
         set channel [open $path w]
         puts -nonewline $channel [deck $word $warmup $transactions $rings]
+        close $channel
+    }
+    foreach {word warmup transactions tokens} $gasp_decks {
+        set path [file join $folder ring_gasp_$word.sp]
+        set channel [open $path w]
+        puts -nonewline $channel [gasp_deck $word $warmup $transactions $tokens]
         close $channel
     }
     return 0
