@@ -4,8 +4,14 @@
 
 namespace eval ring {
     variable numbers {supply stages transactions inverters periods idle_current fo4_first fo4_last}
-    variable pulses  {s_fall s_rise a_rise a_fall}
     variable edges   {time_first time_last charge_first charge_last}
+
+    # pulses of the one-token run by rails of a channel, each as node, start
+    # and end: S0 low and A high of st_sstfb_1, A low and G high of st_gasp_1
+    variable pulses {
+        2 {s s_fall s_rise a a_rise a_fall}
+        1 {a a_fall a_rise g g_rise g_fall}
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -16,10 +22,23 @@ namespace eval ring {
 source [file join [file dirname [file normalize [info script]]] log.tcl]
 namespace eval ring { namespace import ::benchlog::lines ::benchlog::value ::benchlog::number }
 
+# rails of a channel: 1 for a single wire (st_gasp_1), whose decks print
+# rails = 1, or 2 for a 1-of-2 channel, whose decks print no rails line
+proc ring::rails {found} {
+    if {![dict exists $found rails]} {
+        return 2
+    }
+    set rails [number $found rails]
+    if {$rails != 1 && $rails != 2} {
+        error "rails is [format %g $rails], not 1 or 2"
+    }
+    return [expr {int($rails)}]
+}
+
 # rings of the log, each with its count of tokens of value 1, in the log's
-# order; every ring must hold the run's count of tokens, and the run must
-# hold tokens of both values
-proc ring::rings {found tokens} {
+# order; every ring must hold the run's count of tokens, and a run of 1-of-2
+# rings must hold tokens of both values
+proc ring::rings {found tokens rails} {
     set rings [dict create]
     foreach name [dict keys $found] {
         if {![regexp {^(\w+)_tokens$} $name -> ring]} {
@@ -29,6 +48,13 @@ proc ring::rings {found tokens} {
         if {$held != $tokens} {
             error "ring $ring holds [format %g $held] tokens, not $tokens"
         }
+        if {$rails == 1} {
+            if {[dict exists $found ${ring}_ones]} {
+                error "ring $ring of a one-wire channel holds tokens of value 1"
+            }
+            dict set rings $ring 0
+            continue
+        }
         set ones [number $found ${ring}_ones]
         if {$ones != round($ones) || $ones < 0 || $ones > $tokens} {
             error "ring $ring holds [format %g $ones] tokens of value 1, not a whole number from 0 to $tokens"
@@ -37,6 +63,9 @@ proc ring::rings {found tokens} {
     }
     if {![dict size $rings]} {
         error "the log holds no ring"
+    }
+    if {$rails == 1} {
+        return $rings
     }
     set ones [dict values $rings]
     if {[tcl::mathfunc::max {*}$ones] == 0} {
@@ -93,7 +122,8 @@ proc ring::figures {tokens log} {
     }
 
     # rings
-    set rings [rings $found $tokens]
+    set rails [rails $found]
+    set rings [rings $found $tokens $rails]
     set complete 1
     set cycles {}
     set energies {}
@@ -123,17 +153,26 @@ proc ring::figures {tokens log} {
             lappend figures latency_ps [expr {[tcl::mathfunc::max {*}$cycles] / $stages * 1e12}]
         }
     }
-    lappend figures fo4_ps [expr {$fo4 * 1e12}] verdict $complete
+    lappend figures fo4_ps [expr {$fo4 * 1e12}]
+
+    # three-inverter ring of the GasP decks
+    if {$rails == 1} {
+        set ring3 [expr {([number $found ring3_last] - [number $found ring3_first]) / $periods}]
+        if {$ring3 <= 0} {
+            error "the three-inverter ring ends its periods before it starts them"
+        }
+        lappend figures ring3_ps [expr {$ring3 * 1e12}]
+    }
+    lappend figures verdict $complete
 
     # pulses, one-token run only
     if {$tokens == 1} {
         set times {}
-        foreach name $pulses {
-            lappend times [value $found $name]
+        foreach {node start stop} [dict get $pulses $rails] {
+            lappend times $node [value $found $start] [value $found $stop]
         }
         if {"failed" ni $times} {
-            lassign $times s_fall s_rise a_rise a_fall
-            foreach {node start stop} [list s $s_fall $s_rise a $a_rise $a_fall] {
+            foreach {node start stop} $times {
                 set width [expr {$stop - $start}]
                 if {$width <= 0} {
                     error "the pulse of $node ends before it starts"

@@ -433,4 +433,254 @@ test ring-8.7 {no log named} -body {
     script
 } -result {2 {} {usage: tclsh bench/ring.tcl TOKENS RUN_LOG}}
 
+# ----------------------------------------------------------------------------
+# GasP rings: figures
+# ----------------------------------------------------------------------------
+
+set gasp_figures {cycle_ps energy_fj latency_ps fo4_ps ring3_ps verdict a_pulse_ps a_pulse_fo4 g_pulse_ps g_pulse_fo4}
+
+# the four-token GasP log turned into a log of another count
+proc gasp_log {word tokens {log {}}} {
+    if {$log eq ""} {
+        set log [case gasp_four]
+    }
+    set log [string map [list four_ $word\_] $log]
+    variant $log ${word}_tokens $tokens
+}
+
+# a one-token GasP log with a second ring that starts its count where the
+# first does
+proc second_ring {log time_last charge_last} {
+    append log "spare_tokens = 1\n" \
+        "spare_time_first    =  2.000000e-09\n" \
+        "spare_time_last     =  $time_last\n" \
+        "spare_charge_first  =  1.000000e-12\n" \
+        "spare_charge_last   =  $charge_last\n"
+}
+
+test ring-9.1 {a one-token GasP log with round numbers gives every figure} -body {
+    rounded 1 [case gasp_one] $gasp_figures
+} -result {cycle_ps 1350.0000 energy_fj 120.0000 latency_ps 150.0000 fo4_ps 80.0000 ring3_ps 192.0000 verdict 1.0000 a_pulse_ps 240.0000 a_pulse_fo4 3.0000 g_pulse_ps 280.0000 g_pulse_fo4 3.5000}
+
+test ring-9.2 {a four-token GasP log gives no latency and no pulses} -body {
+    rounded 4 [case gasp_four] $gasp_figures
+} -result {cycle_ps 360.0000 energy_fj 100.0000 latency_ps absent fo4_ps 80.0000 ring3_ps 192.0000 verdict 1.0000 a_pulse_ps absent a_pulse_fo4 absent g_pulse_ps absent g_pulse_fo4 absent}
+
+test ring-9.3 {two- and three-token GasP logs} -body {
+    concat [rounded 2 [gasp_log two 2] {cycle_ps energy_fj ring3_ps two_cycle_ps}] \
+        [rounded 3 [gasp_log three 3] {cycle_ps energy_fj ring3_ps three_cycle_ps}]
+} -result {cycle_ps 360.0000 energy_fj 100.0000 ring3_ps 192.0000 two_cycle_ps 360.0000 cycle_ps 360.0000 energy_fj 100.0000 ring3_ps 192.0000 three_cycle_ps 360.0000}
+
+test ring-9.4 {leakage over the window is taken off the GasP energy} -body {
+    rounded 4 [variant [case gasp_four] idle_current 0] energy_fj
+} -result {energy_fj 100.4320}
+
+test ring-9.5 {a GasP log of another count than asked for} -body {
+    ring::figures 2 [case gasp_four]
+} -returnCodes error -result {ring four holds 4 tokens, not 2}
+
+test ring-9.6 {cycle the lesser, latency and energy the greater, here of the second ring} -body {
+    rounded 1 [second_ring [case gasp_one] 6.500000e-09 3.515500e-12] \
+        {cycle_ps latency_ps energy_fj one_cycle_ps spare_cycle_ps spare_energy_fj}
+} -result {cycle_ps 1350.0000 latency_ps 166.6667 energy_fj 120.0000 one_cycle_ps 1350.0000 spare_cycle_ps 1500.0000 spare_energy_fj 110.0000}
+
+test ring-9.7 {cycle the lesser, latency and energy the greater, here of the first ring} -body {
+    rounded 1 [second_ring [case gasp_one] 5.600000e-09 3.957400e-12] \
+        {cycle_ps latency_ps energy_fj one_cycle_ps spare_cycle_ps spare_energy_fj}
+} -result {cycle_ps 1200.0000 latency_ps 150.0000 energy_fj 130.0000 one_cycle_ps 1350.0000 spare_cycle_ps 1200.0000 spare_energy_fj 130.0000}
+
+# ----------------------------------------------------------------------------
+# GasP rings: rings that stop and logs that can't be read
+# ----------------------------------------------------------------------------
+
+test ring-10.1 {a GasP ring that stops gives verdict 0 and keeps the references and pulses} -body {
+    rounded 1 [failing [case gasp_one] one_time_last] $gasp_figures
+} -result {cycle_ps absent energy_fj absent latency_ps absent fo4_ps 80.0000 ring3_ps 192.0000 verdict 0.0000 a_pulse_ps 240.0000 a_pulse_fo4 3.0000 g_pulse_ps 280.0000 g_pulse_fo4 3.5000}
+
+test ring-10.2 {a G pulse that never ends leaves out the pulse figures alone} -body {
+    rounded 1 [failing [case gasp_one] g_fall] {cycle_ps verdict a_pulse_ps g_pulse_ps}
+} -result {cycle_ps 1350.0000 verdict 1.0000 a_pulse_ps absent g_pulse_ps absent}
+
+test ring-10.3 {an A pulse that ends before it starts} -body {
+    ring::figures 1 [variant [case gasp_one] a_rise 1.5e-09]
+} -returnCodes error -result {the pulse of a ends before it starts}
+
+test ring-10.4 {a G pulse that ends before it starts} -body {
+    ring::figures 1 [variant [case gasp_one] g_fall 1.7e-09]
+} -returnCodes error -result {the pulse of g ends before it starts}
+
+test ring-10.5 {a one-token GasP log without its G measures} -body {
+    ring::figures 1 [regsub -line {^g_rise.*\n} [case gasp_one] ""]
+} -returnCodes error -result {the log holds no line for g_rise}
+
+test ring-10.6 {a GasP log without the end of the three-inverter ring} -body {
+    ring::figures 4 [regsub -line {^ring3_last.*\n} [case gasp_four] ""]
+} -returnCodes error -result {the log holds no line for ring3_last}
+
+test ring-10.7 {a GasP log without the start of the three-inverter ring} -body {
+    ring::figures 1 [regsub -line {^ring3_first.*\n} [case gasp_one] ""]
+} -returnCodes error -result {the log holds no line for ring3_first}
+
+test ring-10.8 {a three-inverter ring whose measure failed} -body {
+    ring::figures 4 [failing [case gasp_four] ring3_last]
+} -returnCodes error -result {the measure ring3_last failed}
+
+test ring-10.9 {a three-inverter ring of zero period} -body {
+    ring::figures 4 [variant [case gasp_four] ring3_last 2.0e-10]
+} -returnCodes error -result {the three-inverter ring ends its periods before it starts them}
+
+test ring-10.10 {a three-inverter ring of negative period} -body {
+    ring::figures 4 [variant [case gasp_four] ring3_last 1.0e-10]
+} -returnCodes error -result {the three-inverter ring ends its periods before it starts them}
+
+test ring-10.11 {a garbled three-inverter ring} -body {
+    ring::figures 4 [variant [case gasp_four] ring3_first 2.0O0e-10]
+} -returnCodes error -result {ring3_first holds '2.0O0e-10', not a finite number}
+
+test ring-10.12 {a garbled GasP log} -body {
+    ring::figures 4 [case gasp_garbled]
+} -returnCodes error -result {four_time_last holds '8.7O0000e-09', not a finite number}
+
+# ----------------------------------------------------------------------------
+# Rails of a channel
+# ----------------------------------------------------------------------------
+
+test ring-11.1 {a GasP log without its rails line is read as 1-of-2 and fails} -body {
+    ring::figures 4 [regsub -line {^rails.*\n} [case gasp_four] ""]
+} -returnCodes error -result {the log holds no line for four_ones}
+
+test ring-11.2 {a GasP ring that announces tokens of value 1} -body {
+    ring::figures 4 "[case gasp_four]four_ones = 0\n"
+} -returnCodes error -result {ring four of a one-wire channel holds tokens of value 1}
+
+test ring-11.3 {a 1-of-2 log that claims one rail a channel} -body {
+    ring::figures 3 "rails = 1\n[case three]"
+} -returnCodes error -result {ring three of a one-wire channel holds tokens of value 1}
+
+test ring-11.4 {three rails a channel} -body {
+    ring::figures 4 [variant [case gasp_four] rails 3]
+} -returnCodes error -result {rails is 3, not 1 or 2}
+
+test ring-11.5 {1.5 rails a channel} -body {
+    ring::figures 4 [variant [case gasp_four] rails 1.5]
+} -returnCodes error -result {rails is 1.5, not 1 or 2}
+
+test ring-11.6 {a garbled rails line} -body {
+    ring::figures 4 [variant [case gasp_four] rails 1x]
+} -returnCodes error -result {rails holds '1x', not a finite number}
+
+test ring-11.7 {a 1-of-2 log that names its two rails gives the same figures} -body {
+    string equal [ring::figures 3 "rails = 2\n[case three]"] [ring::figures 3 [case three]]
+} -result 1
+
+test ring-11.8 {a 1-of-2 run that names its two rails still needs tokens of value 1} -body {
+    ring::figures 3 "rails = 2\n[variant [case three] three_ones 0]"
+} -returnCodes error -result {the run holds no token of value 1}
+
+test ring-11.9 {a 1-of-2 run that names its two rails still needs tokens of value 0} -body {
+    ring::figures 3 "rails = 2\n[variant [case three] three_ones 3]"
+} -returnCodes error -result {the run holds no token of value 0}
+
+test ring-11.10 {a 1-of-2 log needs no three-inverter ring} -body {
+    rounded 3 "[case three]ring3_first = 2e-10\n" {cycle_ps ring3_ps}
+} -result {cycle_ps 360.0000 ring3_ps absent}
+
+# ----------------------------------------------------------------------------
+# GasP decks
+# ----------------------------------------------------------------------------
+
+test ring-12.1 {the committed GasP decks are the generator's output} -body {
+    set folder [exec mktemp -d]
+    exec $tclsh $generator $folder
+    set differ {}
+    foreach word {one two three four} {
+        set name ring_gasp_$word.sp
+        if {[read_text [file join $folder $name]] ne [read_text [file join $root bench $name]]} {
+            lappend differ $name
+        }
+    }
+    file delete -force $folder
+    set differ
+} -result {}
+
+# each GasP deck's announced tokens and rails against the wires its .ic
+# holds low and high
+proc gasp_placed {word} {
+    set deck [read_text [file join $::root bench ring_gasp_$word.sp]]
+    set deck [string map [list "\n+" ""] $deck]
+    regexp -line {^echo rails = (\d+)$} $deck -> rails
+    regexp -line {^echo (\w+)_tokens = (\d+)$} $deck -> ring tokens
+    set low [llength [regexp -all -inline "v\\(${ring}_w\\d\\)=0" $deck]]
+    set high [llength [regexp -all -inline "v\\(${ring}_w\\d\\)=\\{vdd\\}" $deck]]
+    list $ring $rails $tokens $low $high
+}
+
+test ring-12.2 {each GasP deck's .ic holds low the wires of the tokens it announces} -body {
+    concat [gasp_placed one] [gasp_placed two] [gasp_placed three] [gasp_placed four]
+} -result {one 1 1 1 8 two 1 2 2 7 three 1 3 3 6 four 1 4 4 5}
+
+test ring-12.3 {every G of every GasP ring drives the latch load} -body {
+    set result {}
+    foreach word {one two three four} {
+        set deck [read_text [file join $root bench ring_gasp_$word.sp]]
+        set stages [regexp -all -line "^X${word}_(\\d)\\s+\\S+\\s+\\S+\\s+${word}_g\\1\\s" $deck]
+        set loads [regexp -all -line "^C${word}_g(\\d)\\s+${word}_g\\1\\s+0\\s+24\\.3f\$" $deck]
+        lappend result $word $stages $loads
+    }
+    set result
+} -result {one 9 9 two 9 9 three 9 9 four 9 9}
+
+test ring-12.4 {the three-inverter ring of each GasP deck: each inverter drives the next and no other element} -body {
+    set result {}
+    foreach word {one two three four} {
+        set deck [read_text [file join $root bench ring_gasp_$word.sp]]
+        set pairs [regexp -all -inline -line {^Xring3_\d\s+(\S+)\s+(\S+)\s+vdd\s+0\s+sg13g2_inv_1$} $deck]
+        set others 0
+        foreach line [split [string range $deck 0 [string first \n.control $deck]] \n] {
+            if {[regexp {^[A-Za-z]} $line] && ![regexp {^(Xring3_|Bring3|Cring3)} $line]
+                    && [regexp {\mring3_\d\M} $line]} {
+                incr others
+            }
+        }
+        lappend result $word [lmap {line output input} $pairs {list $input $output}] $others
+    }
+    set result
+} -result {one {{ring3_0 ring3_1} {ring3_1 ring3_2} {ring3_2 ring3_0}} 0 two {{ring3_0 ring3_1} {ring3_1 ring3_2} {ring3_2 ring3_0}} 0 three {{ring3_0 ring3_1} {ring3_1 ring3_2} {ring3_2 ring3_0}} 0 four {{ring3_0 ring3_1} {ring3_1 ring3_2} {ring3_2 ring3_0}} 0}
+
+test ring-12.5 {each GasP bench's reader is given its deck's token count} -body {
+    set config [read_text [file join $root signoff stlib.toml]]
+    set result {}
+    foreach {word tokens} {one 1 two 2 three 3 four 4} {
+        lappend result $word [regexp "name = \"ring_gasp_$word\"\\s*\ndeck = \"bench/ring_gasp_$word.sp\"\\s*\npost = \"tclsh bench/ring.tcl $tokens " $config]
+    }
+    set result
+} -result {one 1 two 1 three 1 four 1}
+
+# ----------------------------------------------------------------------------
+# GasP command line
+# ----------------------------------------------------------------------------
+
+test ring-13.1 {the script prints the figures of a GasP log} -body {
+    lassign [script 4 [file join $cases gasp_four.out]] status output message
+    list $status [split $output \n] $message
+} -result {0 {{cycle_ps             = 360} {energy_fj            = 100} {fo4_ps               = 80} {ring3_ps             = 192} {verdict              = 1} {four_cycle_ps        = 360} {four_energy_fj       = 100}} {}}
+
+test ring-13.2 {a garbled GasP log prints nothing and exits with 1} -body {
+    script 4 [file join $cases gasp_garbled.out]
+} -match glob -result {1 {} {ring.tcl: */gasp_garbled.out: four_time_last holds '8.7O0000e-09', not a finite number}}
+
+test ring-13.3 {a missing GasP log} -body {
+    script 4 [file join $cases gasp_absent.out]
+} -match glob -result {1 {} {ring.tcl: */gasp_absent.out: couldn't open *}}
+
+test ring-13.4 {a GasP log without its three-inverter ring prints nothing and exits with 1} -body {
+    set path [exec mktemp]
+    set channel [open $path w]
+    puts $channel [regsub -line {^ring3_last.*\n} [case gasp_four] ""]
+    close $channel
+    set result [script 4 $path]
+    file delete $path
+    set result
+} -match glob -result {1 {} {ring.tcl: *: the log holds no line for ring3_last}}
+
 cleanupTests
