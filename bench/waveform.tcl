@@ -16,7 +16,9 @@ namespace eval waveform {
 
 # the printed rows of channel 0 of a ring in a channels file, one character a
 # step from start to stop or the end of the run: 0 or 1 for the one rail above
-# half the highest rail voltage, . for neither, X for both
+# half the highest rail voltage, . for neither, X for both; for a ring of
+# one-wire channels (wire 0 in a wires file), 1 for the wire above half its
+# highest voltage and 0 below
 proc waveform::rows {text ring step_ps start_ns stop_ns} {
     variable width
     foreach {name value} [list step $step_ps start $start_ns stop $stop_ns] {
@@ -31,14 +33,21 @@ proc waveform::rows {text ring step_ps start_ns stop_ns} {
     # columns
     set waves [protocol::waves $text]
     set times [protocol::vector $waves time]
-    foreach index {0 1} {
-        set name v(${ring}_c0_$index)
-        if {![dict exists $waves $name]} {
-            error "the file holds no channel 0 of ring $ring"
+    if {[dict exists $waves v(${ring}_w0)]} {
+        set rails [list [dict get $waves v(${ring}_w0)]]
+        set codes {0 1}
+    } else {
+        set rails {}
+        foreach index {0 1} {
+            set name v(${ring}_c0_$index)
+            if {![dict exists $waves $name]} {
+                error "the file holds no channel 0 of ring $ring"
+            }
+            lappend rails [dict get $waves $name]
         }
-        set rail$index [dict get $waves $name]
+        set codes {. 1 0 X}
     }
-    set half [expr {max(0.0, [tcl::mathfunc::max {*}$rail0 {*}$rail1]) / 2}]
+    set half [expr {max(0.0, [tcl::mathfunc::max {*}[concat {*}$rails]]) / 2}]
 
     # window
     set first [lindex $times 0]
@@ -68,13 +77,11 @@ proc waveform::rows {text ring step_ps start_ns stop_ns} {
         set before [lindex $times $sample]
         set share [expr {($time - $before) / ([lindex $times $sample+1] - $before)}]
         set code 0
-        foreach rail [list $rail0 $rail1] weight {2 1} {
+        foreach rail $rails {
             set early [lindex $rail $sample]
-            if {$early + $share * ([lindex $rail $sample+1] - $early) > $half} {
-                incr code $weight
-            }
+            set code [expr {2 * $code + ($early + $share * ([lindex $rail $sample+1] - $early) > $half)}]
         }
-        append text [lindex {. 1 0 X} $code]
+        append text [lindex $codes $code]
 
         if {[string length $text] == $width || $index == $count - 1} {
             set row_start [expr {$start + ($index + 1 - [string length $text]) * $step}]

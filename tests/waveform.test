@@ -74,6 +74,34 @@ test waveform-1.6 {a window of one step} -body {
 } -result [list "    0.300 ns  0"]
 
 # ----------------------------------------------------------------------------
+# Wire 0 of a one-wire ring
+# ----------------------------------------------------------------------------
+
+test waveform-4.1 {the whole run of a wire, 1 above half its highest voltage} -body {
+    rows wires one
+} -result [list \
+    "    0.000 ns  [string repeat 0 21][string repeat 1 40][string repeat 0 39]" \
+    "    1.000 ns  0"]
+
+test waveform-4.2 {a wire that overshoots the supply, in the same file} -body {
+    rows wires four
+} -result [list \
+    "    0.000 ns  [string repeat 0 11][string repeat 1 20][string repeat 0 20][string repeat 1 20][string repeat 0 29]" \
+    "    1.000 ns  0"]
+
+test waveform-4.3 {a window inside the run of a wire} -body {
+    rows wires four 50 0.1 0.35
+} -result [list "    0.100 ns  011110"]
+
+test waveform-4.4 {a one-wire ring the file does not hold} -body {
+    rows wires five
+} -returnCodes error -result {the file holds no channel 0 of ring five}
+
+test waveform-4.5 {the script prints the rows of a wire} -body {
+    script [file join $::cases wires.out] four 50 0.1 0.35
+} -result {0 {    0.100 ns  011110} {}}
+
+# ----------------------------------------------------------------------------
 # Arguments and files that can't be printed
 # ----------------------------------------------------------------------------
 

@@ -43,6 +43,29 @@ def channels_text(edit=None):
     return edit(text) if edit else text
 
 
+# ----------------------------------------------------------------------------
+# Wire 0 of one-wire rings
+# ----------------------------------------------------------------------------
+
+# (time in ns, wire) of each ring, linear between points; the wire of four
+# overshoots the supply once, as a wire held by its keeper alone can
+WIRES = {
+    'one': [(0.0, LOW), (0.2, LOW), (0.21, HIGH), (0.6, HIGH), (0.61, LOW), (1.0, LOW)],
+    'four': [(0.0, LOW), (0.1, LOW), (0.11, HIGH), (0.3, HIGH), (0.31, LOW), (0.5, LOW),
+             (0.51, 1.32), (0.7, 1.32), (0.71, LOW), (1.0, LOW)],
+}
+
+
+def wires_text():
+    names = [f'v({ring}_w0)' for ring in WIRES]
+    times = sorted({t for points in WIRES.values() for t, _ in points})
+    lines = [' time            ' + ''.join(f'  {n:<16}' for n in names)]
+    for t in times:
+        values = [level(points, 0, t) for points in WIRES.values()]
+        lines.append(f' {t * 1e-9:.10e}' + ''.join(f'  {v:.10e}' for v in values))
+    return '\n'.join(lines) + '\n'
+
+
 def write(name, text):
     open(os.path.join(out, f'{name}.out'), 'w').write(text)
 
@@ -55,3 +78,4 @@ write('garbled', channels_text(lambda s: s.replace(' 4.0000000000e-10  1.2', ' 4
 write('short_row', channels_text(lambda s: '\n'.join(
     ' '.join(line.split()[:-1]) if line.startswith(' 6.0000000000e-10') else line
     for line in s.split('\n'))))
+write('wires', wires_text())
