@@ -1095,6 +1095,184 @@ With this C and the divider's bump, the least value of sstfb_never_floats
 comes to 31.35 uS at tt and 31.37 uS at ss, and the row takes 31.4 uS. Every
 floats_us of section 4.5.2 lies above it.
 
+4.6 Ring bench of st_gasp_1
+---------------------------
+
+The ring bench of st_gasp_1 runs rings of nine stages on the netlist that
+``signoff extract`` writes. Stage j takes wire j-1 as L and drives wire j as
+R, RN is held high, and the tokens are placed by ``.ic`` on the wires, where
+a low wire holds a token. Each G drives a lumped load of 24.3 fF, equal to
+the enable pins of a column of eight sg13g2_dlhq_1 and their Metal2 wire,
+whose make-up is stated in bench/ring_decks.tcl. GasP tokens carry no
+value, so each run holds one ring. Each token count is a run of its own, and
+the four decks, written by bench/ring_decks.tcl, are listed below.
+
+================ ====== ============ ======= ========
+bench            tokens wires        warm-up counted
+================ ====== ============ ======= ========
+ring_gasp_one    1      0            2       3
+ring_gasp_two    2      0 4          4       20
+ring_gasp_three  3      0 3 6        4       20
+ring_gasp_four   4      0 2 4 6      4       20
+================ ====== ============ ======= ========
+
+A transaction is a fall of wire 0 through half the supply as a token
+arrives. A run stops once its ring has counted its warm-up and its counted
+transactions and both reference rings have counted 12 periods, or, when the
+ring has stopped, after six periods of the FO4 ring for each transaction.
+Every run holds an idle stage for the leakage and the FO4 ring of section
+4.4, and a ring of three sg13g2_inv_1 that each drive only the next. The log
+of every run names one wire a channel, so bench/ring.tcl asks for no token
+values, and it prints the figures defined below. A ring that completes
+fewer transactions gives a verdict of 0, and the figures that rest on it are
+left out.
+
+============ ===============================================================
+figure       definition
+============ ===============================================================
+cycle_ps     mean interval between transactions on wire 0
+latency_ps   one-token ring period over nine
+energy_fj    charge from VDD times VDD over the counted transactions and
+             nine stages, less leakage, G loads included
+fo4_ps       FO4 delay of sg13g2_inv_1 in the same run
+ring3_ps     period of the three-inverter ring in the same run
+verdict      1 when the ring completed its transactions
+a_pulse_ps   width of the low pulse on A of stage 4 in the second pass of
+             the token, one-token run, also printed in FO4 (a_pulse_fo4)
+g_pulse_ps   width of the high pulse on G of the same stage and pass, also
+             printed in FO4 (g_pulse_fo4)
+============ ===============================================================
+
+The rows of signoff/stlib.toml bind the figures of each run as listed below.
+Four tokens give the least cycle at both corners, so the row gasp_cycle
+binds the four-token cycle, which is then the least over one to four
+tokens. The bench ring_gasp_four also stands in for the logic check of
+st_gasp_1, because each wire pin is driven by both neighbours in turn.
+
+============================ ==================== ==========================
+figure                       ring_gasp_one        two, three and four
+============================ ==================== ==========================
+cycle_ps                     gasp_cycle_one       gasp_cycle (four),
+                             (stretch)            gasp_cycle_two and
+                                                  gasp_cycle_three (stretch)
+latency_ps                   gasp_latency         not printed
+energy_fj                    gasp_energy_one      gasp_energy_two,
+                                                  gasp_energy_three,
+                                                  gasp_energy_four
+fo4_ps                       gasp_fo4             printed, no row
+ring3_ps                     gasp_ring3 (stretch) printed, no row
+verdict                      gasp_verdict_one     gasp_verdict_two,
+                                                  gasp_verdict_three,
+                                                  gasp_verdict_four
+a_pulse_ps, g_pulse_ps       stretch rows         not printed
+============================ ==================== ==========================
+
+4.6.1 Figures
+~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/stlib.toml ring_gasp_WORD``
+at both corners for each of the four benches, with ``--schematic`` on the
+filled schematic, run with signoff 1.6c on the sources of commit beb1559.
+The extracted figures equal those of ``signoff run signoff/stlib.toml --only
+spec,logic`` at the same commit, in which every GasP row passed. Each bench
+took 7 s to 16 s of wall time for both corners on two cores.
+
+==================== ============ ============ ============ ============
+figure               schematic tt schematic ss extracted tt extracted ss
+==================== ============ ============ ============ ============
+cycle_ps, 1 token    1293.0       2045.6       1624.4       2617.7
+cycle_ps, 2 tokens   648.4        1026.1       813.9        1311.7
+cycle_ps, 3 tokens   434.6        687.7        544.4        877.2
+cycle_ps, 4 tokens   351.1        556.1        432.2        700.3
+latency_ps           143.7        227.3        180.5        290.9
+energy_fj, 1 token   124.92       99.85        137.69       112.27
+energy_fj, 2 tokens  124.94       99.88        137.78       112.34
+energy_fj, 3 tokens  124.43       99.49        137.70       112.29
+energy_fj, 4 tokens  111.93       88.26        128.44       103.64
+fo4_ps               78.3         121.4        66.3         104.5
+ring3_ps             154.9        244.1        140.5        224.9
+verdict, each run    1            1            1            1
+a_pulse_ps           216.3        346.1        259.7        426.6
+g_pulse_ps           230.1        370.3        276.5        460.2
+==================== ============ ============ ============ ============
+
+Four tokens give the least cycle on both netlists and at both corners, and
+the cycle falls as tokens are added up to four. The extracted cycle at four
+tokens is 23% longer than the schematic's at tt and 26% at ss, with 11.92 fF
+of extracted wiring in the cell (section 3.5). The four-token run draws 7%
+(tt) to 8% (ss) less energy per transaction and stage than the other counts
+on the extracted netlist. The mean swing of each node of stage 4 that
+switches rail to rail (the wires, LB, A, AB, GB, G, RB and RBB) differs by
+at most 6% between the one-token and four-token runs at tt, and the rest of
+the difference was not traced. Note that a wire rises past VDD after its
+restore, because A's rise at the end of the pulse couples into it through
+XP8 while only the keeper XP11 holds it. Wire 3 of the extracted runs at tt
+reaches 1.265 V at one token and 1.291 V at four (printed by ``wrdata`` in
+copies of the runs).
+
+The reference ("Theory, Implementations and Applications of Single-Track
+Designs", section 2.3.1) counts four transitions for GasP to forward data
+and two to reset, so its cycle is six, and its self-resetting NAND restores
+itself after three. The extracted figures are set beside these counts below,
+in FO4 of the same run. The reset is taken as the four-token cycle less the
+forward latency. Each is a measured figure and no limit.
+
+==================== =================== ============ ============
+figure               reference           tt, FO4      ss, FO4
+==================== =================== ============ ============
+cycle, 4 tokens      6 transitions       6.52         6.70
+forward latency      4 transitions       2.72         2.78
+reset                2 transitions       3.79         3.92
+pulse width on A     3 transitions       3.92         4.08
+pulse width on G     none                4.17         4.40
+==================== =================== ============ ============
+
+A GasP stage is designed to run at about the speed of a ring of three
+inverters, whose period is also six transitions. The three-inverter ring of
+each extracted run is set beside the four-token cycle below.
+
+==================== ============ ============
+figure               tt           ss
+==================== ============ ============
+ring3_ps             140.5        224.9
+ring3 in FO4         2.12         2.15
+cycle_ps, 4 tokens   432.2        700.3
+cycle over ring3     3.08         3.11
+==================== ============ ============
+
+The stage runs at about a third of the speed of the three-inverter ring. In
+this circuit a wire restored high by the stage on its right passes RB, RBB,
+A and AB of the stage on its left before that stage drives it low again,
+and a wire driven low passes LB and A of the stage on its right before that
+stage restores it, so each wire takes eight transitions a cycle where the
+reference takes six. Those transitions also
+carry heavier loads than an inverter at fanout one: the NAND pulls A down
+through three NMOS in series, AB drives XN8 and the G buffer, and each wire
+carries the devices and wiring of two stages.
+
+4.6.2 Comparisons
+~~~~~~~~~~~~~~~~~
+
+Two figures of the extracted runs of section 4.6.1 were compared once with a
+second reading, as listed below.
+
+============ ============================================ =============== ===============
+figure       second reading                               tt              ss
+============ ============================================ =============== ===============
+ring3_ps     2.4 FO4 of the same run: an inverter's delay 159.2 against   250.8 against
+             taken as proportional to 1 + fanout, so one  140.5           224.9
+             at fanout one is 2/5 of an FO4, and a period
+             of three stages is six such delays
+cycle_ps     wire 0 of the four-token ring printed by     432.0 against   700.5 against
+             ``tclsh bench/waveform.tcl wires four 10``   432.2           700.3
+             in the run folder, falls 4 to 24 counted
+             from the rows (20 transactions)
+============ ============================================ =============== ===============
+
+The measured ring3_ps lies 12% under the reckoning at tt and 10% under it at
+ss, so a factor of 2 either way would read about 0.45 or 1.8 of it. The printed
+rows have a step of 10 ps, so the counted cycle is good to about 1 ps.
+
 5 Routed block
 ==============
 
