@@ -491,11 +491,11 @@ test ring-9.7 {cycle the lesser, latency and energy the greater, here of the fir
 
 test ring-9.8 {a log of signoff's one-token GasP run at ss gives every figure} -body {
     rounded 1 [fixture good_gasp_one] $gasp_figures
-} -result {cycle_ps 2617.6800 energy_fj 112.2726 latency_ps 290.8533 fo4_ps 104.4905 ring3_ps 224.8903 verdict 1.0000 a_pulse_ps 426.5870 a_pulse_fo4 4.0825 g_pulse_ps 460.2230 g_pulse_fo4 4.4044}
+} -result {cycle_ps 2592.9287 energy_fj 111.8004 latency_ps 288.1032 fo4_ps 104.4905 ring3_ps 224.8901 verdict 1.0000 a_pulse_ps 424.1030 a_pulse_fo4 4.0588 g_pulse_ps 457.0820 g_pulse_fo4 4.3744}
 
 test ring-9.9 {a log of signoff's four-token GasP run at ss gives its figures} -body {
     rounded 4 [fixture good_gasp_four] $gasp_figures
-} -result {cycle_ps 700.2810 energy_fj 103.6403 latency_ps absent fo4_ps 104.4905 ring3_ps 224.8888 verdict 1.0000 a_pulse_ps absent a_pulse_fo4 absent g_pulse_ps absent g_pulse_fo4 absent}
+} -result {cycle_ps 695.2702 energy_fj 103.0027 latency_ps absent fo4_ps 104.4906 ring3_ps 224.8883 verdict 1.0000 a_pulse_ps absent a_pulse_fo4 absent g_pulse_ps absent g_pulse_fo4 absent}
 
 # ----------------------------------------------------------------------------
 # GasP rings: rings that stop and logs that can't be read
@@ -554,25 +554,25 @@ test ring-10.12 {a garbled GasP log} -body {
 # ----------------------------------------------------------------------------
 
 test ring-10.13 {a four-token GasP cycle just over its limit} -body {
-    past 4 [variant [case gasp_four] four_time_last 1.691e-08] ring_gasp_four cycle_ps max
+    past 4 [variant [case gasp_four] four_time_last 1.681e-08] ring_gasp_four cycle_ps max
 } -result 0.500
 
 test ring-10.14 {a GasP latency just over its limit} -body {
-    past 1 [variant [case gasp_one] one_time_last 1.06535e-08] ring_gasp_one latency_ps max
+    past 1 [variant [case gasp_one] one_time_last 1.05725e-08] ring_gasp_one latency_ps max
 } -result 0.500
 
 test ring-10.15 {a one-token GasP energy just over its limit} -body {
-    past 1 [variant [case gasp_one] one_charge_last 4.4587e-12] ring_gasp_one energy_fj max
+    past 1 [variant [case gasp_one] one_charge_last 4.4362e-12] ring_gasp_one energy_fj max
 } -result 0.100
 
 test ring-10.16 {a two- and three-token GasP energy just over its limit} -body {
-    set log [variant [case gasp_four] four_charge_last 2.58798e-11]
+    set log [variant [case gasp_four] four_charge_last 2.57298e-11]
     list [past 2 [gasp_log two 2 $log] ring_gasp_two energy_fj max] \
         [past 3 [gasp_log three 3 $log] ring_gasp_three energy_fj max]
 } -result {0.100 0.100}
 
 test ring-10.17 {a four-token GasP energy just over its limit} -body {
-    past 4 [variant [case gasp_four] four_charge_last 2.42298e-11] ring_gasp_four energy_fj max
+    past 4 [variant [case gasp_four] four_charge_last 2.40798e-11] ring_gasp_four energy_fj max
 } -result 0.100
 
 test ring-10.18 {a GasP run's FO4 just under its limit} -body {
