@@ -22,8 +22,8 @@ tt     mos_tt  1.20 V  25 C
 ss     mos_ss  1.08 V  125 C
 ====== ======= ======= ============
 
-The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_tap_1 and
-st_fill_1. The dynamic single-track buffer, the GasP stage, the completion
+The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_gasp_1,
+st_tap_1 and st_fill_1. The dynamic single-track buffer, the completion
 detectors and the remaining C-element follow, and every one of them stands
 on signoff/pending until it is built.
 
@@ -118,7 +118,7 @@ The following must be kept by every generator.
 
 The cells drawn so far are listed below. Areas are the figures
 CELL.area_um2 of the sign-off run of section 6 (``bash .ci/run`` at commit
-09cc6e7, signoff 1.6c), which equal the boundary.
+17159c1, signoff 1.6c), which equal the boundary.
 
 ========== =========================================== ============== ===== ============== =========
 cell       function                                    ports          sites size (um)      area um2
@@ -126,6 +126,7 @@ cell       function                                    ports          sites size
 st_c2_1    two-input C-element with staticizer         A B Y          7     3.36 x 3.78    12.701
 st_ac2_1   asymmetric C-element, P gates the rise of Y A P Y          7     3.36 x 3.78    12.701
 st_sstfb_1 1-of-2 static single-track full buffer      L0 L1 R0 R1 RN 50    24.00 x 3.78   90.720
+st_gasp_1  GasP stage with its self-resetting NAND     L R G RN       25    12.00 x 3.78   45.360
 st_tap_1   well and substrate tap                      none           2     0.96 x 3.78    3.629
 st_fill_1  filler with rail ties                       none           1     0.48 x 3.78    1.814
 ========== =========================================== ============== ===== ============== =========
