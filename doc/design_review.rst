@@ -69,10 +69,10 @@ built has a row on signoff/pending that names the cases it must meet.
 ==== ============================================== ======== ============================================== ==============================================
 id   failing case                                   severity fix                                            covered by
 ==== ============================================== ======== ============================================== ==============================================
-S1   No transistor-level bench asserts RN, because  high     A reset row at both corners and both channel   The reset row of each single-track slice,
-     rings place their tokens by .ic. The sizing             loads: rails full, state nodes active, RN low  which comes with st_sstfb_1, st_stfb_1 and
-     loop can then shrink the reset devices and              for 2 ns, then every rail within 5% of empty,  st_gasp_1; listed on signoff/pending with
-     every row still passes, while on silicon a              every state node idle and no transaction for   those cells and the sizing loop.
+S1   No transistor-level bench asserts RN, because  high     A reset row at both corners and both channel   The reset rows sstfb_reset and gasp_reset,
+     rings place their tokens by .ic. The sizing             loads: rails full, state nodes active, RN low  which run at tt, ss and both loads. The row
+     loop can then shrink the reset devices and              for 2 ns, then every rail within 5% of empty,  of st_stfb_1 and the sizing verdict are
+     every row still passes, while on silicon a              every state node idle and no transaction for   listed on signoff/pending.
      strong holder keeps a rail high through reset           20 ns. The row is part of the sizing verdict.
      and the block starts with false tokens.
 S2   A PCCD drawn as a wide NOR of D00, D01, D10    high     The pull-down is (D00 or D01) in series with   A PCCD bench row in which either channel
@@ -80,8 +80,8 @@ S2   A PCCD drawn as a wide NOR of D00, D01, D10    high     The pull-down is (D
      its two channels has arrived, and a model                                                              other arrives; comes with st_pccd_1, listed on
      written from the same description agrees with                                                          signoff/pending.
      the circuit.
-S3   Nothing checks that G of st_gasp_1 captures    high     A GasP lane bench with four extracted stages,  The GasP lane bench, with st_gasp_1 and the
-     data. At ss a loaded G can be too short, or             eight sg13g2_dlhq_1 latches on each G and the  FIFO block; listed on signoff/pending.
+S3   Nothing checks that G of st_gasp_1 captures    high     A GasP lane bench with four extracted stages,  The GasP lane bench, listed on
+     data. At ss a loaded G can be too short, or             eight sg13g2_dlhq_1 latches on each G and the  signoff/pending as library:bench:gasp_lane.
      the data late, while the control ring still             lane's wire load. G's swing and width, the
      runs.                                                   latches' set-up and hold and the bytes
                                                              captured are rows at both corners.
