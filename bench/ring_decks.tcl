@@ -41,6 +41,29 @@ proc ringdecks::title {text} {
 }
 
 # nine stages, supply meter, transaction counter and initial channel levels
+# Supply charge and transaction count of a ring. The ring draws its supply
+# through a 0 V source whose current is integrated on 1 pF, and the count
+# node rises by one as the argument of tanh passes zero upwards.
+proc ringdecks::meters {ring argument} {
+    set lines {}
+    lappend lines [format "%-12s %-13s %-13s %-13s %s" F$ring 0 ${ring}_charge V$ring 1]
+    lappend lines [format "%-12s %-13s %-13s %s" C$ring ${ring}_charge 0 1p]
+    lappend lines [format "%-12s %-13s %-13s %s" B$ring 0 ${ring}_count \
+        "I=1p*max(ddt(tanh($argument)),0)/2"]
+    lappend lines [format "%-12s %-13s %-13s %s" C${ring}_count ${ring}_count 0 1p]
+    return $lines
+}
+
+# .ic lines, four levels a line
+proc ringdecks::initial {levels} {
+    set lines {}
+    for {set index 0} {$index < [llength $levels]} {incr index 4} {
+        set group [join [lrange $levels $index [expr {$index + 3}]]]
+        lappend lines [expr {$index == 0 ? ".ic $group" : "+   $group"}]
+    }
+    return $lines
+}
+
 proc ringdecks::ring {word ring tokens} {
     variable stages
     set lines {}
@@ -63,11 +86,7 @@ proc ringdecks::ring {word ring tokens} {
             X${ring}_$stage ${ring}_c${before}_0 ${ring}_c${before}_1 \
             ${ring}_c${stage}_0 ${ring}_c${stage}_1 ${ring}_vdd]
     }
-    lappend lines [format "%-12s %-13s %-13s %-13s %s" F$ring 0 ${ring}_charge V$ring 1]
-    lappend lines [format "%-12s %-13s %-13s %s" C$ring ${ring}_charge 0 1p]
-    lappend lines [format "%-12s %-13s %-13s %s" B$ring 0 ${ring}_count \
-        "I=1p*max(ddt(tanh((v(${ring}_c0_0)+v(${ring}_c0_1))*{20/vdd}-10)),0)/2"]
-    lappend lines [format "%-12s %-13s %-13s %s" C${ring}_count ${ring}_count 0 1p]
+    lappend lines {*}[meters $ring "(v(${ring}_c0_0)+v(${ring}_c0_1))*{20/vdd}-10"]
 
     # a token of value v holds rail v of its channel high
     set levels {}
@@ -83,10 +102,7 @@ proc ringdecks::ring {word ring tokens} {
         }
     }
     lappend levels "v(${ring}_charge)=0" "v(${ring}_count)=0"
-    for {set index 0} {$index < [llength $levels]} {incr index 4} {
-        set group [join [lrange $levels $index [expr {$index + 3}]]]
-        lappend lines [expr {$index == 0 ? ".ic $group" : "+   $group"}]
-    }
+    lappend lines {*}[initial $levels]
     return [join $lines \n]
 }
 
@@ -257,11 +273,7 @@ proc ringdecks::gasp_ring {ring tokens} {
     for {set stage 0} {$stage < $stages} {incr stage} {
         lappend lines [format "%-12s %-13s %-13s %s" C${ring}_g$stage ${ring}_g$stage 0 $latch_load]
     }
-    lappend lines [format "%-12s %-13s %-13s %-13s %s" F$ring 0 ${ring}_charge V$ring 1]
-    lappend lines [format "%-12s %-13s %-13s %s" C$ring ${ring}_charge 0 1p]
-    lappend lines [format "%-12s %-13s %-13s %s" B$ring 0 ${ring}_count \
-        "I=1p*max(ddt(tanh(10-v(${ring}_w0)*{20/vdd})),0)/2"]
-    lappend lines [format "%-12s %-13s %-13s %s" C${ring}_count ${ring}_count 0 1p]
+    lappend lines {*}[meters $ring "10-v(${ring}_w0)*{20/vdd}"]
 
     # a low wire holds a token
     set levels {}
@@ -269,10 +281,7 @@ proc ringdecks::gasp_ring {ring tokens} {
         lappend levels "v(${ring}_w$wire)=[expr {$wire in $tokens ? "0" : "{vdd}"}]"
     }
     lappend levels "v(${ring}_charge)=0" "v(${ring}_count)=0"
-    for {set index 0} {$index < [llength $levels]} {incr index 4} {
-        set group [join [lrange $levels $index [expr {$index + 3}]]]
-        lappend lines [expr {$index == 0 ? ".ic $group" : "+   $group"}]
-    }
+    lappend lines {*}[initial $levels]
     return [join $lines \n]
 }
 
