@@ -475,6 +475,73 @@ proc slice::pin {name i k class {dir 0}} {
 # ----------------------------------------------------------------------------
 
 # DRC count in Magic's own rules, as a list of {why boxes}
+# ----------------------------------------------------------------------------
+# Columns of a generator
+# ----------------------------------------------------------------------------
+
+namespace eval slice {
+    namespace export contact gate
+}
+
+proc slice::contact {n p args} {
+    return [dict create kind c n $n p $p {*}$args]
+}
+
+proc slice::gate {length n p args} {
+    return [dict create kind g L $length n $n p $p {*}$args]
+}
+
+# Place the columns from x = 0.30, open the cell on the sites they need,
+# draw both bands and the gates, and strap the supply contacts to the rails.
+# Returns a dict: at (each named column's x), n and p (the bands' straps).
+proc slice::lay {name columns} {
+    set xs [place $columns 0.30]
+    set at [dict create]
+    foreach column $columns x $xs {
+        if {[dict exists $column name]} {
+            dict set at [dict get $column name] $x
+        }
+    }
+    set sites [expr {int(ceil(([lindex $xs end] + 0.30) / $::plan::site_width - 1e-9))}]
+    begin $name $sites
+
+    set n [row $columns $xs n]
+    set p [row $columns $xs p]
+    gates $columns $xs
+    foreach strap [concat [dict get $n VSS] [dict get $p VDD]] {
+        to_rail $strap
+    }
+    return [dict create at $at n $n p $p]
+}
+
+# poly contact at (x, y) joined to its gate column at x_gate
+proc slice::gate_pcont {x_gate x y} {
+    pcont $x $y
+    if {abs($x - $x_gate) > 1e-9} {
+        rect poly [expr {min($x, $x_gate)}] [expr {$y - 0.15}] [expr {max($x, $x_gate)}] [expr {$y + 0.15}]
+    }
+}
+
+# Metal1 strap of net at x, as {x1 y1 x2 y2}
+proc slice::strap {straps net x} {
+    foreach rect [dict get $straps $net] {
+        if {abs(([lindex $rect 0] + [lindex $rect 2]) / 2.0 - $x) < 1e-6} {
+            return $rect
+        }
+    }
+    error "slice: no $net contact at $x"
+}
+
+# strap joining the N and P contacts of net at x
+proc slice::link {n p net x} {
+    vwire $x [lindex [strap $n $net $x] 3] [lindex [strap $p $net $x] 1]
+}
+
+# P contact of net at x down to height y
+proc slice::drop {p net x y} {
+    vwire $x $y [lindex [strap $p $net $x] 1]
+}
+
 proc slice::drc_errors {} {
     select top cell
     drc on

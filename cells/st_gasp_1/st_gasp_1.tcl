@@ -46,19 +46,14 @@
 
 namespace eval gasp {
     variable half 0.065   ;# half a 0.13 poly strap
+    namespace import ::slice::contact ::slice::gate
 }
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
-proc gasp::contact {n p args} {
-    return [dict create kind c n $n p $p {*}$args]
-}
 
-proc gasp::gate {length n p args} {
-    return [dict create kind g L $length n $n p $p {*}$args]
-}
 
 # horizontal poly strap at height y between x1 and x2
 proc gasp::poly {x1 x2 y} {
@@ -75,33 +70,9 @@ proc gasp::pad_strap {x1 x2 y} {
         [expr {max($x1, $x2) + $half}] [expr {$y + 0.15}]
 }
 
-# poly contact at (x, y) joined to its gate column at x_gate
-proc gasp::pcont {x_gate x y} {
-    slice::pcont $x $y
-    if {abs($x - $x_gate) > 1e-9} {
-        slice::rect poly [expr {min($x, $x_gate)}] [expr {$y - 0.15}] [expr {max($x, $x_gate)}] [expr {$y + 0.15}]
-    }
-}
 
-# Metal1 strap of net at x, as {x1 y1 x2 y2}
-proc gasp::strap {straps net x} {
-    foreach rect [dict get $straps $net] {
-        if {abs(([lindex $rect 0] + [lindex $rect 2]) / 2.0 - $x) < 1e-6} {
-            return $rect
-        }
-    }
-    error "gasp: no $net contact at $x"
-}
 
-# strap joining the N and P contacts of net at x
-proc gasp::link {n p net x} {
-    slice::vwire $x [lindex [strap $n $net $x] 3] [lindex [strap $p $net $x] 1]
-}
 
-# P contact of net at x down to height y
-proc gasp::drop {p net x y} {
-    slice::vwire $x $y [lindex [strap $p $net $x] 1]
-}
 
 # Metal2 track nearest x within lo and hi, as its index
 proc gasp::track {x lo hi what} {
@@ -179,21 +150,10 @@ proc gasp::columns {} {
 slice::four_rows
 
 set columns [gasp::columns]
-set xs [slice::place $columns 0.30]
-foreach column $columns x $xs {
-    if {[dict exists $column name]} {
-        set at([dict get $column name]) $x
-    }
-}
-set sites [expr {int(ceil(([lindex $xs end] + 0.30) / $::plan::site_width - 1e-9))}]
-slice::begin st_gasp_1 $sites
-
-set n [slice::row $columns $xs n]
-set p [slice::row $columns $xs p]
-slice::gates $columns $xs
-foreach strap [concat [dict get $n VSS] [dict get $p VDD]] {
-    slice::to_rail $strap
-}
+set laid [slice::lay st_gasp_1 $columns]
+array set at [dict get $laid at]
+set n [dict get $laid n]
+set p [dict get $laid p]
 
 set t0    $slice::t0
 set t1    $slice::t1
@@ -210,13 +170,13 @@ set half  $gasp::half
 
 # L from its inverter gate to both L contacts
 set x_gl [expr {$at(gl) + 0.09}]
-gasp::pcont $at(gl) $x_gl $t1
+slice::gate_pcont $at(gl) $x_gl $t1
 slice::hwire $x_gl $at(l2) $t1
-gasp::drop $p L $at(l1) $t1
-gasp::drop $p L $at(l2) $t1
+slice::drop $p L $at(l1) $t1
+slice::drop $p L $at(l2) $t1
 
 # LB to the keeper gate, and down to its Metal2
-gasp::link $n $p LB $at(lb)
+slice::link $n $p LB $at(lb)
 slice::pcont $at(gk) $t3
 slice::hwire $at(lb) $at(gk) $t3
 slice::via1 $at(lb) $t0
@@ -246,7 +206,7 @@ set x_a [expr {$x_rn + 0.34}]
 # allows, because A and AB switch at once and their coupling slows both.
 set y_a 2.05
 slice::via1 $at(a1) $t3
-gasp::drop $p A $at(a1) $t3
+slice::drop $p A $at(a1) $t3
 slice::hwire $at(a1) $x_a $t3
 slice::vwire $x_a $k2 $k7
 slice::hwire $at(a2) $x_a $k2
@@ -282,25 +242,25 @@ box [slice::ongrid [expr {$at(gs) - $half}]] [slice::ongrid $ab_top] \
 erase poly
 
 # AB from its Metal2 up to the XN8 gate
-gasp::pcont $at(gs) $x_ab_pc $t1
+slice::gate_pcont $at(gs) $x_ab_pc $t1
 slice::vwire $x_ab_pc $t0 $t1
 slice::via1 $x_ab_pc $t0
 
 # R to its inverter gate
-gasp::link $n $p R $at(r)
+slice::link $n $p R $at(r)
 set x_gri [expr {$at(gri) - 0.09}]
-gasp::pcont $at(gri) $x_gri $t3
+slice::gate_pcont $at(gri) $x_gri $t3
 slice::hwire $at(r) $x_gri $t3
 
 # RB to the keeper gate and the RB inverter gate
-gasp::link $n $p RB $at(rb)
+slice::link $n $p RB $at(rb)
 set x_grb [expr {$at(grb) - 0.09}]
 slice::pcont $at(gkr) $t1
-gasp::pcont $at(grb) $x_grb $t1
+slice::gate_pcont $at(grb) $x_grb $t1
 slice::hwire $at(gkr) $x_grb $t1
 
 # RBB down to its Metal2 over the NMOS row
-gasp::link $n $p RBB $at(rbb)
+slice::link $n $p RBB $at(rbb)
 slice::via1 $at(rbb) $k2
 
 # ----------------------------------------------------------------------------
@@ -308,26 +268,26 @@ slice::via1 $at(rbb) $k2
 # ----------------------------------------------------------------------------
 
 # AB to the GB inverter gate, and up to its Metal2
-gasp::link $n $p AB $at(ab)
+slice::link $n $p AB $at(ab)
 set x_gab [expr {$at(gab) - 0.09}]
-gasp::pcont $at(gab) $x_gab $t1
+slice::gate_pcont $at(gab) $x_gab $t1
 slice::hwire $at(ab) $x_gab $t1
 slice::via1 $at(ab) $t0
 
 # A from its Metal2 to the AB inverter gate
 set x_ga [expr {$at(ga) + 0.09}]
 set x_ga_via [expr {$at(ga) + 0.35}]
-gasp::pcont $at(ga) $x_ga $t2
+slice::gate_pcont $at(ga) $x_ga $t2
 slice::hwire $x_ga $x_ga_via $t2
 slice::via1 $x_ga_via $t2
 
 # GB on a poly strap under the G strap to both G fingers
-gasp::link $n $p GB $at(gb)
+slice::link $n $p GB $at(gb)
 gasp::pad_strap $at(v4) $at(gg2) $t1
 slice::pcont $at(v4) $t1
 slice::hwire $at(gb) $at(v4) $t1
 
-gasp::link $n $p G $at(g)
+slice::link $n $p G $at(g)
 
 # ----------------------------------------------------------------------------
 # Metal2

@@ -46,39 +46,27 @@ namespace eval sstfb {
     variable rn_strap 1.90
     variable s_strap  2.30
     variable half     0.065   ;# half a 0.13 poly strap
+    namespace import ::slice::contact ::slice::gate
 }
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
-proc sstfb::contact {n p args} {
-    return [dict create kind c n $n p $p {*}$args]
-}
 
-proc sstfb::gate {length n p args} {
-    return [dict create kind g L $length n $n p $p {*}$args]
-}
 
 # x moved away from x_from by d
 proc sstfb::aside {x x_from d} {
     return [expr {$x > $x_from ? $x + $d : $x - $d}]
 }
 
-# poly contact at (x, y) joined to its gate column at x_gate
-proc sstfb::pcont {x_gate x y} {
-    slice::pcont $x $y
-    if {abs($x - $x_gate) > 1e-9} {
-        slice::rect poly [expr {min($x, $x_gate)}] [expr {$y - 0.15}] [expr {max($x, $x_gate)}] [expr {$y + 0.15}]
-    }
-}
 
 # Poly contact of the gate at x_gate on row y, moved 0.09 off a strap at
 # x_from, and a Via1 0.27 further on, whose Metal1 also meets M1.d.
 # Returns the x of the via.
 proc sstfb::tap {x_gate x_from y} {
     set x_pc [aside $x_gate $x_from 0.09]
-    pcont $x_gate $x_pc $y
+    slice::gate_pcont $x_gate $x_pc $y
     set x_via [aside $x_pc $x_from 0.27]
     slice::hwire $x_pc $x_via $y
     slice::via1 $x_via $y
@@ -92,25 +80,8 @@ proc sstfb::rise {x y} {
     slice::via1 $x $y
 }
 
-# Metal1 strap of net at x, as {x1 y1 x2 y2}
-proc sstfb::strap {straps net x} {
-    foreach rect [dict get $straps $net] {
-        if {abs(([lindex $rect 0] + [lindex $rect 2]) / 2.0 - $x) < 1e-6} {
-            return $rect
-        }
-    }
-    error "sstfb: no $net contact at $x"
-}
 
-# strap joining the N and P contacts of net at x
-proc sstfb::link {n p net x} {
-    slice::vwire $x [lindex [strap $n $net $x] 3] [lindex [strap $p $net $x] 1]
-}
 
-# P contact of net at x down to height y
-proc sstfb::drop {p net x y} {
-    slice::vwire $x $y [lindex [strap $p $net $x] 1]
-}
 
 # ----------------------------------------------------------------------------
 # Columns
@@ -209,21 +180,10 @@ slice::four_rows
 
 set columns [concat [sstfb::receiver 0] [sstfb::receiver 1] [sstfb::core] \
     [sstfb::reset] [sstfb::sender 0] [sstfb::nor] [sstfb::sender 1]]
-set xs [slice::place $columns 0.30]
-foreach column $columns x $xs {
-    if {[dict exists $column name]} {
-        set at([dict get $column name]) $x
-    }
-}
-set sites [expr {int(ceil(([lindex $xs end] + 0.30) / $::plan::site_width - 1e-9))}]
-slice::begin st_sstfb_1 $sites
-
-set n [slice::row $columns $xs n]
-set p [slice::row $columns $xs p]
-slice::gates $columns $xs
-foreach strap [concat [dict get $n VSS] [dict get $p VDD]] {
-    slice::to_rail $strap
-}
+set laid [slice::lay st_sstfb_1 $columns]
+array set at [dict get $laid at]
+set n [dict get $laid n]
+set p [dict get $laid p]
 
 set t0    $slice::t0
 set t1    $slice::t1
@@ -242,7 +202,7 @@ foreach c {0 1} {
     set m $at(m$c)
     set l $at(l$c)
     foreach net [list M$c L$c S$c] x [list $m $l $at(s$c)] {
-        sstfb::link $n $p $net $x
+        slice::link $n $p $net $x
     }
 
     # M to the holder gate
@@ -251,7 +211,7 @@ foreach c {0 1} {
 
     # L from the inverter gate to the evaluation gate
     set x_lg [sstfb::aside $at(lg$c) $m 0.09]
-    sstfb::pcont $at(lg$c) $x_lg $t0
+    slice::gate_pcont $at(lg$c) $x_lg $t0
     slice::pcont $at(eg$c) $t1
     slice::vwire $at(eg$c) $t0 $t1
     slice::hwire $x_lg $at(eg$c) $t0
@@ -276,9 +236,9 @@ foreach c {0 1} {
 
 # A from the XP4 tap to the XN4 drain, then over the S0 gate on t2
 slice::hwire $keep_tap(1) $at(n1) $t1
-slice::vwire $at(n1) [lindex [sstfb::strap $n A $at(n1)] 3] $t2
+slice::vwire $at(n1) [lindex [slice::strap $n A $at(n1)] 3] $t2
 slice::hwire $at(n1) $at(n3) $t2
-sstfb::drop $p A $at(n3) $t2
+slice::drop $p A $at(n3) $t2
 
 # NAND gate contacts on the inner rows, which clear NAND devices up to
 # 0.96 wide (Cnt.e). The S0 contact keeps M1.b from the A strap and Gat.b
@@ -286,30 +246,30 @@ sstfb::drop $p A $at(n3) $t2
 # strap.
 set x_s0 [expr {$at(n2) + 0.10}]
 set x_s0_via [expr {$at(n1) + 0.405}]
-sstfb::pcont $at(n2) $x_s0 $t1
+slice::gate_pcont $at(n2) $x_s0 $t1
 slice::vwire $x_s0 $t0 $t1
 slice::via1 $x_s0_via $t0
 
 # S1 up to t3 and on to the XP2 strap and its via
 set x_s1 [expr {$at(n4) + 0.09}]
-sstfb::pcont $at(n4) $x_s1 $t2
+slice::gate_pcont $at(n4) $x_s1 $t2
 slice::vwire $x_s1 $t2 $t3
 slice::hwire $x_s1 $at(b1) $t3
-sstfb::drop $p S1 $at(b1) $t3
+slice::drop $p S1 $at(b1) $t3
 slice::via1 $at(b1) $k7
 
 # B gates; the XP2 contact moves left as the XN3 contact moves off the S0
 # strap, to keep the poly pads Gat.b apart
 set x_b2 [expr {$at(b2) - 0.10}]
 set x_b4 [expr {$at(b4) - 0.09}]
-sstfb::pcont $at(b2) $x_b2 $t1
-sstfb::pcont $at(b4) $x_b4 $t1
+slice::gate_pcont $at(b2) $x_b2 $t1
+slice::gate_pcont $at(b4) $x_b4 $t1
 slice::hwire $x_b2 $x_b4 $t1
 slice::via1 $at(b3) $t1
 
 # E from XN3, S0 from XP1
 sstfb::rise $at(b5) $k2
-sstfb::drop $p S0 $at(b5) $t0
+slice::drop $p S0 $at(b5) $t0
 slice::via1 $at(b5) $t0
 
 # ----------------------------------------------------------------------------
@@ -317,15 +277,15 @@ slice::via1 $at(b5) $t0
 # ----------------------------------------------------------------------------
 
 # S1 from k7 down to k2, left of the RN pin
-sstfb::drop $p S1 $at(z1) $k2
+slice::drop $p S1 $at(z1) $k2
 slice::via1 $at(z1) $k7
 slice::via1 $at(z1) $k2
 
-sstfb::link $n $p RST $at(z5)
+slice::link $n $p RST $at(z5)
 slice::via1 $at(z5) $t2
 slice::node RST m1 $at(z5) $t1
 
-sstfb::drop $p S0 $at(z6) $t0
+slice::drop $p S0 $at(z6) $t0
 slice::via1 $at(z6) $t0
 
 # RN strap, rising in the spacer to the pin
@@ -343,7 +303,7 @@ foreach c {0 1} {
     set k $at(k$c)
     set r $at(r$c)
     foreach net [list K$c R$c] x [list $k $r] {
-        sstfb::link $n $p $net $x
+        slice::link $n $p $net $x
     }
 
     # K to the holder gate
@@ -352,7 +312,7 @@ foreach c {0 1} {
 
     # R to the INV_HI gate
     set x_hg [sstfb::aside $at(hg$c) $k 0.09]
-    sstfb::pcont $at(hg$c) $x_hg $t2
+    slice::gate_pcont $at(hg$c) $x_hg $t2
     slice::hwire $x_hg $r $t2
 
     # S strap over both driver fingers
@@ -378,15 +338,15 @@ slice::vbus $s_tap(1) $k2 $t0
 # NOR gates from the channel straps
 set x_o2 [expr {$at(o2) - 0.09}]
 set x_o4 [expr {$at(o4) + 0.09}]
-sstfb::pcont $at(o2) $x_o2 $t0
-sstfb::pcont $at(o4) $x_o4 $t0
+slice::gate_pcont $at(o2) $x_o2 $t0
+slice::gate_pcont $at(o4) $x_o4 $t0
 slice::hwire $at(r0) $x_o2 $t0
 slice::hwire $x_o4 $at(r1) $t0
 
 # B from the NOR drains
-slice::vwire $at(o3) [lindex [sstfb::strap $n B $at(o3)] 3] $t1
+slice::vwire $at(o3) [lindex [slice::strap $n B $at(o3)] 3] $t1
 slice::via1 $at(o3) $t1
-sstfb::drop $p B $at(o5) $t1
+slice::drop $p B $at(o5) $t1
 slice::via1 $at(o5) $t1
 
 # ----------------------------------------------------------------------------
