@@ -409,7 +409,7 @@ than 0.13 um.
 The sizes of st_gasp_1 are listed below, from cells/st_gasp_1/sizes.tcl,
 beside the first sizing of sizes.first.tcl. The keepers are twice their
 first width, because at the first width the reset row failed at the greatest
-load (section 4.7): the keeper that holds an empty wire did not bring it back
+load (section 4.7). The keeper that holds an empty wire did not bring it back
 within 5% of VDD between two aggressor edges.
 
 =================== =========== =========== ================================================
@@ -477,7 +477,8 @@ layout, in addition to those of sections 2.3 and 3.4.
 
 The cell passed the drawn checks of sign-off as below, in ``signoff run
 signoff/stlib.toml --only drc,abutment,lvs,pex,lef,original`` on the sources
-of commit 83b8c8b (signoff 1.6c, two cores).
+of commit c3d2d41, with the keepers at 0.30 um (signoff 1.6c, four cores, 15 s
+of wall time).
 
 ========== ==================================================================
 check      result for st_gasp_1
@@ -485,7 +486,7 @@ check      result for st_gasp_1
 drc        pass, no violation in the kit's KLayout deck
 abutment   pass, no violation on 150 side-by-side junctions in 16 rows
 lvs        pass, 24 devices and 6 ports match, port order as the LEF's pins
-pex        pass, st_gasp_1.wiring_fF = 11.82
+pex        pass, st_gasp_1.wiring_fF = 11.81
 lef        pass, 12.00 by 3.78 um, 6 pins, no metal outside a PIN or OBS
 original   pass, differs from all 168 kit cells
 ========== ==================================================================
