@@ -1179,44 +1179,44 @@ a_pulse_ps, g_pulse_ps       stretch rows         not printed
 
 The figures below come from ``signoff sim signoff/stlib.toml ring_gasp_WORD``
 at both corners for each of the four benches, with ``--schematic`` on the
-filled schematic, run with signoff 1.6c on the sources of commit 1140f03.
-The extracted figures equal those of ``signoff run signoff/stlib.toml --only
-spec,logic`` at commit 7f0d4b3, whose sources differ only in the limits, and
-in which every GasP row passed. Each bench took 7 s to 17 s of wall time for
-both corners on two cores.
+filled schematic, run with signoff 1.6c on the sources of commit c3d2d41, in
+which the keepers are 0.30 um wide. The extracted figures equal those of
+``bash .ci/run`` at commit 17159c1, whose sources differ only in
+signoff/pending, and in which every GasP row passed. Each bench took 7 s to
+17 s of wall time for both corners on four cores.
 
 ==================== ============ ============ ============ ============
 figure               schematic tt schematic ss extracted tt extracted ss
 ==================== ============ ============ ============ ============
-cycle_ps, 1 token    1293.0       2045.6       1609.4       2592.9
-cycle_ps, 2 tokens   648.4        1026.1       806.4        1299.3
-cycle_ps, 3 tokens   434.6        687.7        539.5        869.1
-cycle_ps, 4 tokens   351.1        556.1        429.1        695.3
-latency_ps           143.7        227.3        178.8        288.1
-energy_fj, 1 token   124.92       99.85        137.11       111.80
-energy_fj, 2 tokens  124.94       99.88        137.20       111.87
-energy_fj, 3 tokens  124.43       99.49        137.10       111.80
-energy_fj, 4 tokens  111.93       88.26        127.67       103.00
+cycle_ps, 1 token    1370.2       2167.9       1675.9       2698.9
+cycle_ps, 2 tokens   685.9        1085.0       838.5        1350.2
+cycle_ps, 3 tokens   459.9        727.1        559.9        901.0
+cycle_ps, 4 tokens   379.9        600.4        455.3        735.3
+latency_ps           152.2        240.9        186.2        299.9
+energy_fj, 1 token   137.06       108.76       147.05       119.44
+energy_fj, 2 tokens  137.08       108.77       147.09       119.46
+energy_fj, 3 tokens  136.31       108.20       147.12       119.53
+energy_fj, 4 tokens  121.03       95.66        134.83       108.69
 fo4_ps               78.3         121.4        66.3         104.5
 ring3_ps             154.9        244.1        140.5        224.9
 verdict, each run    1            1            1            1
-a_pulse_ps           216.3        346.1        258.2        424.1
-g_pulse_ps           230.1        370.3        274.8        457.1
+a_pulse_ps           241.9        383.6        277.6        454.2
+g_pulse_ps           255.9        408.6        294.4        487.2
 ==================== ============ ============ ============ ============
 
 Four tokens give the least cycle on both netlists and at both corners, and
 the cycle falls as tokens are added up to four. The extracted cycle at four
-tokens is 22% longer than the schematic's at tt and 25% at ss, with 11.82 fF
-of extracted wiring in the cell (section 3.5). The four-token run draws 7%
-(tt) to 8% (ss) less energy per transaction and stage than the other counts
+tokens is 20% longer than the schematic's at tt and 22% at ss, with 11.81 fF
+of extracted wiring in the cell (section 3.5). The four-token run draws 8%
+(tt) to 9% (ss) less energy per transaction and stage than the other counts
 on the extracted netlist. The mean swing of each node of stage 4 that
 switches rail to rail (the wires, LB, A, AB, GB, G, RB and RBB) differs by
-at most 5% between the one-token and four-token runs at tt, and the rest of
+at most 3% between the one-token and four-token runs at tt, and the rest of
 the difference was not traced. Note that a wire rises past VDD after its
 restore, because A's rise at the end of the pulse couples into it through
-XP8 while only the keeper XP11 holds it. Wire 3 of the extracted runs at tt
-reaches 1.266 V at one token and 1.289 V at four (printed by ``wrdata`` in
-copies of the runs).
+XP8 while only the keeper XP11 holds it. Wire 3 of the extracted runs
+reaches 1.254 V at one token and 1.278 V at four at tt, and 1.128 V and
+1.151 V at ss (printed by ``wrdata`` in copies of the runs at c3d2d41).
 
 The reference ("Theory, Implementations and Applications of Single-Track
 Designs", section 2.3.1) counts four transitions for GasP to forward data
@@ -1228,11 +1228,11 @@ forward latency. Each is a measured figure and no limit.
 ==================== =================== ============ ============
 figure               reference           tt, FO4      ss, FO4
 ==================== =================== ============ ============
-cycle, 4 tokens      6 transitions       6.47         6.65
-forward latency      4 transitions       2.70         2.76
-reset                2 transitions       3.77         3.90
-pulse width on A     3 transitions       3.89         4.06
-pulse width on G     none                4.14         4.37
+cycle, 4 tokens      6 transitions       6.87         7.04
+forward latency      4 transitions       2.81         2.87
+reset                2 transitions       4.06         4.17
+pulse width on A     3 transitions       4.19         4.35
+pulse width on G     none                4.44         4.66
 ==================== =================== ============ ============
 
 A GasP stage is designed to run at about the speed of a ring of three
@@ -1244,8 +1244,8 @@ figure               tt           ss
 ==================== ============ ============
 ring3_ps             140.5        224.9
 ring3 in FO4         2.12         2.15
-cycle_ps, 4 tokens   429.1        695.3
-cycle over ring3     3.05         3.09
+cycle_ps, 4 tokens   455.3        735.3
+cycle over ring3     3.24         3.27
 ==================== ============ ============
 
 The stage runs at about a third of the speed of the three-inverter ring. In
@@ -1271,8 +1271,8 @@ ring3_ps     2.4 FO4 of the same run: an inverter's delay 159.2 against   250.8 
              taken as proportional to 1 + fanout, so one  140.5           224.9
              at fanout one is 2/5 of an FO4, and a period
              of three stages is six such delays
-cycle_ps     wire 0 of the four-token ring printed by     429.0 against   695.0 against
-             ``tclsh bench/waveform.tcl wires four 10``   429.1           695.3
+cycle_ps     wire 0 of the four-token ring printed by     455.5 against   735.5 against
+             ``tclsh bench/waveform.tcl wires four 10``   455.3           735.3
              in the run folder, falls 4 to 24 counted
              from the rows (20 transactions)
 ============ ============================================ =============== ===============
@@ -1281,6 +1281,7 @@ The measured ring3_ps lies 12% under the reckoning at tt and 10% under it at
 ss, so a factor of 2 either way would read about 0.45 or 1.8 of it. The
 printed rows have a step of 10 ps, so the counted cycle is good to about
 1 ps.
+
 4.7 Reset row of st_gasp_1
 --------------------------
 
