@@ -1295,9 +1295,8 @@ and its free-running aggressor, and the wire XR from the right stage back to
 the left one abuts the pins. Each G drives the lumped load of the ring bench,
 the enables of eight sg13g2_dlhq_1 and their wire. A probe stage with L and
 R on one swept source gives the switching points of the LB and RB
-inverters, which receive the wires.
-bench/protocol_gasp.tcl reads the log and the waveform file and prints the
-figures.
+inverters, which receive the wires. bench/protocol_gasp.tcl reads the log
+and the waveform file and prints the figures.
 
 Every wire starts full (low) and every A active (low), both set by
 ``.ic``. RN is low for 2 ns and reaches VDD at 2.05 ns, the release, and the
@@ -1325,9 +1324,9 @@ reset_transactions no A falls through half of VDD            the window
 
 A quiet sample is the last sample before an aggressor edge starts. RLR,
 RRR and the L pin of XR are received by LB, and RLS, RRS and the R pin of XR
-by RB, so XR is judged against the higher of the two switching points. A transaction is a firing of the NAND of
-any of the three stages, counted as an interval of A below half of VDD that
-overlaps the window. The row gasp_reset binds reset_margin and
+by RB, so XR is judged against the higher of the two switching points. A
+transaction is a firing of the NAND of any of the three stages, counted as
+an interval of A below half of VDD that overlaps the window. The row gasp_reset binds reset_margin and
 gasp_reset_transactions binds reset_transactions, each with its limit in
 signoff/stlib.toml. The switching points are printed by the stretch rows
 gasp_lb_switch and gasp_rb_switch.
@@ -1335,66 +1334,77 @@ gasp_lb_switch and gasp_rb_switch.
 4.7.1 Figures
 ~~~~~~~~~~~~~
 
-The figures are listed below. Each corner is one run, ``signoff sim
-signoff/stlib.toml protocol_gasp --corner CORNER``, on the netlist that
-signoff extracts from the layout of section 3.5 at commit 0d03fd0. Margins
-are fractions of VDD, and the figures marked none have no row of their own.
+The figures are listed below. They come from one run of ``signoff sim
+signoff/stlib.toml protocol_gasp`` at both corners and loads, on the netlist
+that signoff extracts from the layout of section 3.5 with the keepers at
+0.30 um, on the sources of commit c3d2d41 (signoff 1.6c, four cores, 5 s of
+wall time). The figures of the rows equal those of ``bash .ci/run`` at
+commit 17159c1. Margins are fractions of VDD, and the figures marked none
+have no row of their own.
 
 ================== ======================= ========== ========== ========== ==========
 figure             row                     tt, least  tt,        ss, least  ss,
                                                       greatest              greatest
 ================== ======================= ========== ========== ========== ==========
-reset_margin       gasp_reset              0.0453     -0.0019    0.0390     -0.0352
-reset_wires        none                    0.0453     -0.0019    0.0390     -0.0352
-reset_noise        none                    0.282      0.142      0.278      0.149
-reset_nand         none                    0.0498     0.0428     0.0498     0.0395
+reset_margin       gasp_reset              0.0488     0.0263     0.0463     0.0069
+reset_wires        none                    0.0488     0.0263     0.0463     0.0069
+reset_noise        none                    0.282      0.134      0.278      0.136
+reset_nand         none                    0.0499     0.0434     0.0499     0.0402
 reset_enable       none                    0.0500     0.0500     0.0500     0.0500
 reset_transactions gasp_reset_transactions 0          0          0          0
 lb_switch_v        gasp_lb_switch          0.622      0.622      0.564      0.564
 rb_switch_v        gasp_rb_switch          0.558      0.558      0.503      0.503
 ================== ======================= ========== ========== ========== ==========
 
-Every wire first reaches 95% of VDD within 0.63 ns of the start. After the
+Every wire first reaches 95% of VDD within 0.82 ns of the start. After the
 release no transaction follows, every A and G stays idle, and every wire
 keeps its noise margin. At the least load the release itself sets
 reset_wires. RN rises through the gates of XP12 and XP13 and lifts every
-wire above VDD (to 1.2448 V at tt and 1.1249 V at ss), and the keeper has
-brought it back to 1.2057 V (tt) and 1.0919 V (ss) by the first quiet sample
+wire above VDD (to 1.2384 V at tt and 1.1195 V at ss), and the keeper has
+brought it back to 1.2014 V (tt) and 1.0840 V (ss) by the first quiet sample
 at 2.4 ns.
 
-At the greatest load gasp_reset fails at both corners, on reset_wires alone.
-After the release an empty wire is held only by the keeper XP11 of the stage
-whose L pin it reaches (0.15/0.40 um), because XP8 and the reset devices are
-off. Each aggressor edge moves the loaded wire by about 0.2 V, and the
-keeper does not bring it back into the band within the 0.95 ns to the next
-edge. In the printed rows of the last cycle, the wire's distance from VDD
-decays with a time constant of 0.69 ns (above VDD) and 0.78 ns (below) at
-tt, and 1.12 ns and 1.32 ns at ss. The wire never settles. At tt it swings
-between 1.032 and 1.412 V, and its least margin of -0.0019 is at 3.35 ns,
-when it still lies 62 mV above VDD. At ss it swings between 0.941 and
-1.277 V, and the quiet samples find it at up to 6.8% below VDD and 8.5%
-above. The sizes and the limit are kept as they are.
+At the greatest load the aggressor sets reset_wires. After the release an
+empty wire is held only by the keeper XP11 of the stage whose L pin it
+reaches (0.30/0.40 um), because XP8 and the reset devices are off. Each
+aggressor edge moves the loaded wire by about 0.2 V, and the keeper brings
+it back into the band within the 0.95 ns to the next edge. In the printed
+rows of the last cycle, the wire's distance from VDD decays with a time
+constant of 0.41 ns (above VDD) and 0.45 ns (below) at tt, and 0.61 ns and
+0.69 ns at ss. From 8.1 ns on, the quiet samples repeat at 1.1715 V before
+each rise of the aggressor and 1.2228 V before each fall at tt, and at
+1.0338 V and 1.1166 V at ss. The least margin at tt is that of the low
+samples, 2.4% below VDD. At ss it is at 3.35 ns, where the release and the
+aggressor's first rise have left the wire 4.3% above VDD. With the first
+keepers of 0.15/0.40 um the row failed at the greatest load at both corners
+(runs at commit 0d03fd0), because the keeper did not bring the wire back
+into the band between two aggressor edges.
 
-The row fails when the reset devices lose to the keeper of a full wire. In a
-copy of the four runs, with XP12 and XP13 of the extracted netlist narrowed
-to 0.15 um and lengthened to 0.50 um, every wire stayed full at both corners
-and loads (reset_margin -0.950 to -0.967). At 0.15/0.30 um the wires stayed
-full at ss at both loads, and at tt the greatest load gave -0.0424.
+The row fails when the reset devices lose to the keeper of a full wire. In
+copies of the four runs, with XP12 and XP13 of the extracted netlist
+narrowed to 0.15 um and lengthened to 0.50 um, every wire stayed full (below
+0.18 V) at both corners and loads, and reset_margin was -0.950 to -0.953.
+At 0.15/0.30 um the wires also stayed full everywhere, with the same
+margins.
 
 4.7.2 Comparison
 ~~~~~~~~~~~~~~~~
 
-reset_margin of the run at tt and the greatest load was worked out once
-apart from the reader, from the printed rows of its waveform file. The
-least quiet sample of every wire is that of RLS at 3.35 ns, the last row
-before the aggressor's fall starts, and its margin is the band less the
+reset_margin of the two runs at the greatest load was worked out once apart
+from the reader, from the printed rows of their waveform files. The least
+quiet sample is that of RRS at 3.35 ns at ss, the last row before the
+first fall of the aggressor after the release, and that of RLS at 11.90 ns
+at tt, the last row before a rise. RLS has the same value to seven digits
+at every second quiet sample from 8.10 ns. The margin is the band less the
 wire's distance from VDD. The comparison is given below.
 
 ============ ============ ========== ========== ========== ==============================
 figure       run          bench      worked out difference worked out from
 ============ ============ ========== ========== ========== ==============================
-reset_margin tt, greatest -0.0019433 -0.0019433 0          RLS at 3.35 ns, 1.2623319 V,
-                                                           0.05 - 0.0623319 / 1.2
+reset_margin ss, greatest 0.00694657 0.00694657 0          RRS at 3.35 ns, 1.1264977 V,
+                                                           0.05 - 0.0464977 / 1.08
+reset_margin tt, greatest 0.0262584  0.0262584  0          RLS at 11.90 ns, 1.1715101 V,
+                                                           0.05 - 0.0284899 / 1.2
 ============ ============ ========== ========== ========== ==============================
 
 5 Routed block
