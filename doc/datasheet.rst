@@ -410,7 +410,7 @@ than 0.13 um.
 The sizes of st_gasp_1 are listed below, from cells/st_gasp_1/sizes.tcl,
 beside the first sizing of sizes.first.tcl. The keepers are twice their
 first width, because at the first width the reset row failed at the greatest
-load (section 4.7): the keeper that holds an empty wire did not bring it back
+load (section 4.7). The keeper that holds an empty wire did not bring it back
 within 5% of VDD between two aggressor edges.
 
 =================== =========== =========== ================================================
@@ -478,7 +478,8 @@ layout, in addition to those of sections 2.3 and 3.4.
 
 The cell passed the drawn checks of sign-off as below, in ``signoff run
 signoff/stlib.toml --only drc,abutment,lvs,pex,lef,original`` on the sources
-of commit 83b8c8b (signoff 1.6c, two cores).
+of commit c3d2d41, with the keepers at 0.30 um (signoff 1.6c, four cores, 15 s
+of wall time).
 
 ========== ==================================================================
 check      result for st_gasp_1
@@ -486,7 +487,7 @@ check      result for st_gasp_1
 drc        pass, no violation in the kit's KLayout deck
 abutment   pass, no violation on 150 side-by-side junctions in 16 rows
 lvs        pass, 24 devices and 6 ports match, port order as the LEF's pins
-pex        pass, st_gasp_1.wiring_fF = 11.82
+pex        pass, st_gasp_1.wiring_fF = 11.81
 lef        pass, 12.00 by 3.78 um, 6 pins, no metal outside a PIN or OBS
 original   pass, differs from all 168 kit cells
 ========== ==================================================================
@@ -1179,44 +1180,44 @@ a_pulse_ps, g_pulse_ps       stretch rows         not printed
 
 The figures below come from ``signoff sim signoff/stlib.toml ring_gasp_WORD``
 at both corners for each of the four benches, with ``--schematic`` on the
-filled schematic, run with signoff 1.6c on the sources of commit 1140f03.
-The extracted figures equal those of ``signoff run signoff/stlib.toml --only
-spec,logic`` at commit 7f0d4b3, whose sources differ only in the limits, and
-in which every GasP row passed. Each bench took 7 s to 17 s of wall time for
-both corners on two cores.
+filled schematic, run with signoff 1.6c on the sources of commit c3d2d41, in
+which the keepers are 0.30 um wide. The extracted figures equal those of
+``bash .ci/run`` at commit 17159c1, whose sources differ only in
+signoff/pending, and in which every GasP row passed. Each bench took 7 s to
+17 s of wall time for both corners on four cores.
 
 ==================== ============ ============ ============ ============
 figure               schematic tt schematic ss extracted tt extracted ss
 ==================== ============ ============ ============ ============
-cycle_ps, 1 token    1293.0       2045.6       1609.4       2592.9
-cycle_ps, 2 tokens   648.4        1026.1       806.4        1299.3
-cycle_ps, 3 tokens   434.6        687.7        539.5        869.1
-cycle_ps, 4 tokens   351.1        556.1        429.1        695.3
-latency_ps           143.7        227.3        178.8        288.1
-energy_fj, 1 token   124.92       99.85        137.11       111.80
-energy_fj, 2 tokens  124.94       99.88        137.20       111.87
-energy_fj, 3 tokens  124.43       99.49        137.10       111.80
-energy_fj, 4 tokens  111.93       88.26        127.67       103.00
+cycle_ps, 1 token    1370.2       2167.9       1675.9       2698.9
+cycle_ps, 2 tokens   685.9        1085.0       838.5        1350.2
+cycle_ps, 3 tokens   459.9        727.1        559.9        901.0
+cycle_ps, 4 tokens   379.9        600.4        455.3        735.3
+latency_ps           152.2        240.9        186.2        299.9
+energy_fj, 1 token   137.06       108.76       147.05       119.44
+energy_fj, 2 tokens  137.08       108.77       147.09       119.46
+energy_fj, 3 tokens  136.31       108.20       147.12       119.53
+energy_fj, 4 tokens  121.03       95.66        134.83       108.69
 fo4_ps               78.3         121.4        66.3         104.5
 ring3_ps             154.9        244.1        140.5        224.9
 verdict, each run    1            1            1            1
-a_pulse_ps           216.3        346.1        258.2        424.1
-g_pulse_ps           230.1        370.3        274.8        457.1
+a_pulse_ps           241.9        383.6        277.6        454.2
+g_pulse_ps           255.9        408.6        294.4        487.2
 ==================== ============ ============ ============ ============
 
 Four tokens give the least cycle on both netlists and at both corners, and
 the cycle falls as tokens are added up to four. The extracted cycle at four
-tokens is 22% longer than the schematic's at tt and 25% at ss, with 11.82 fF
-of extracted wiring in the cell (section 3.5). The four-token run draws 7%
-(tt) to 8% (ss) less energy per transaction and stage than the other counts
+tokens is 20% longer than the schematic's at tt and 22% at ss, with 11.81 fF
+of extracted wiring in the cell (section 3.5). The four-token run draws 8%
+(tt) to 9% (ss) less energy per transaction and stage than the other counts
 on the extracted netlist. The mean swing of each node of stage 4 that
 switches rail to rail (the wires, LB, A, AB, GB, G, RB and RBB) differs by
-at most 5% between the one-token and four-token runs at tt, and the rest of
+at most 3% between the one-token and four-token runs at tt, and the rest of
 the difference was not traced. Note that a wire rises past VDD after its
 restore, because A's rise at the end of the pulse couples into it through
-XP8 while only the keeper XP11 holds it. Wire 3 of the extracted runs at tt
-reaches 1.266 V at one token and 1.289 V at four (printed by ``wrdata`` in
-copies of the runs).
+XP8 while only the keeper XP11 holds it. Wire 3 of the extracted runs
+reaches 1.254 V at one token and 1.278 V at four at tt, and 1.128 V and
+1.151 V at ss (printed by ``wrdata`` in copies of the runs at c3d2d41).
 
 The reference ("Theory, Implementations and Applications of Single-Track
 Designs", section 2.3.1) counts four transitions for GasP to forward data
@@ -1228,11 +1229,11 @@ forward latency. Each is a measured figure and no limit.
 ==================== =================== ============ ============
 figure               reference           tt, FO4      ss, FO4
 ==================== =================== ============ ============
-cycle, 4 tokens      6 transitions       6.47         6.65
-forward latency      4 transitions       2.70         2.76
-reset                2 transitions       3.77         3.90
-pulse width on A     3 transitions       3.89         4.06
-pulse width on G     none                4.14         4.37
+cycle, 4 tokens      6 transitions       6.87         7.04
+forward latency      4 transitions       2.81         2.87
+reset                2 transitions       4.06         4.17
+pulse width on A     3 transitions       4.19         4.35
+pulse width on G     none                4.44         4.66
 ==================== =================== ============ ============
 
 A GasP stage is designed to run at about the speed of a ring of three
@@ -1244,8 +1245,8 @@ figure               tt           ss
 ==================== ============ ============
 ring3_ps             140.5        224.9
 ring3 in FO4         2.12         2.15
-cycle_ps, 4 tokens   429.1        695.3
-cycle over ring3     3.05         3.09
+cycle_ps, 4 tokens   455.3        735.3
+cycle over ring3     3.24         3.27
 ==================== ============ ============
 
 The stage runs at about a third of the speed of the three-inverter ring. In
@@ -1271,8 +1272,8 @@ ring3_ps     2.4 FO4 of the same run: an inverter's delay 159.2 against   250.8 
              taken as proportional to 1 + fanout, so one  140.5           224.9
              at fanout one is 2/5 of an FO4, and a period
              of three stages is six such delays
-cycle_ps     wire 0 of the four-token ring printed by     429.0 against   695.0 against
-             ``tclsh bench/waveform.tcl wires four 10``   429.1           695.3
+cycle_ps     wire 0 of the four-token ring printed by     455.5 against   735.5 against
+             ``tclsh bench/waveform.tcl wires four 10``   455.3           735.3
              in the run folder, falls 4 to 24 counted
              from the rows (20 transactions)
 ============ ============================================ =============== ===============
@@ -1281,6 +1282,7 @@ The measured ring3_ps lies 12% under the reckoning at tt and 10% under it at
 ss, so a factor of 2 either way would read about 0.45 or 1.8 of it. The
 printed rows have a step of 10 ps, so the counted cycle is good to about
 1 ps.
+
 4.7 Reset row of st_gasp_1
 --------------------------
 
@@ -1294,9 +1296,8 @@ and its free-running aggressor, and the wire XR from the right stage back to
 the left one abuts the pins. Each G drives the lumped load of the ring bench,
 the enables of eight sg13g2_dlhq_1 and their wire. A probe stage with L and
 R on one swept source gives the switching points of the LB and RB
-inverters, which receive the wires.
-bench/protocol_gasp.tcl reads the log and the waveform file and prints the
-figures.
+inverters, which receive the wires. bench/protocol_gasp.tcl reads the log
+and the waveform file and prints the figures.
 
 Every wire starts full (low) and every A active (low), both set by
 ``.ic``. RN is low for 2 ns and reaches VDD at 2.05 ns, the release, and the
@@ -1324,9 +1325,9 @@ reset_transactions no A falls through half of VDD            the window
 
 A quiet sample is the last sample before an aggressor edge starts. RLR,
 RRR and the L pin of XR are received by LB, and RLS, RRS and the R pin of XR
-by RB, so XR is judged against the higher of the two switching points. A transaction is a firing of the NAND of
-any of the three stages, counted as an interval of A below half of VDD that
-overlaps the window. The row gasp_reset binds reset_margin and
+by RB, so XR is judged against the higher of the two switching points. A
+transaction is a firing of the NAND of any of the three stages, counted as
+an interval of A below half of VDD that overlaps the window. The row gasp_reset binds reset_margin and
 gasp_reset_transactions binds reset_transactions, each with its limit in
 signoff/stlib.toml. The switching points are printed by the stretch rows
 gasp_lb_switch and gasp_rb_switch.
@@ -1334,66 +1335,77 @@ gasp_lb_switch and gasp_rb_switch.
 4.7.1 Figures
 ~~~~~~~~~~~~~
 
-The figures are listed below. Each corner is one run, ``signoff sim
-signoff/stlib.toml protocol_gasp --corner CORNER``, on the netlist that
-signoff extracts from the layout of section 3.5 at commit 0d03fd0. Margins
-are fractions of VDD, and the figures marked none have no row of their own.
+The figures are listed below. They come from one run of ``signoff sim
+signoff/stlib.toml protocol_gasp`` at both corners and loads, on the netlist
+that signoff extracts from the layout of section 3.5 with the keepers at
+0.30 um, on the sources of commit c3d2d41 (signoff 1.6c, four cores, 5 s of
+wall time). The figures of the rows equal those of ``bash .ci/run`` at
+commit 17159c1. Margins are fractions of VDD, and the figures marked none
+have no row of their own.
 
 ================== ======================= ========== ========== ========== ==========
 figure             row                     tt, least  tt,        ss, least  ss,
                                                       greatest              greatest
 ================== ======================= ========== ========== ========== ==========
-reset_margin       gasp_reset              0.0453     -0.0019    0.0390     -0.0352
-reset_wires        none                    0.0453     -0.0019    0.0390     -0.0352
-reset_noise        none                    0.282      0.142      0.278      0.149
-reset_nand         none                    0.0498     0.0428     0.0498     0.0395
+reset_margin       gasp_reset              0.0488     0.0263     0.0463     0.0069
+reset_wires        none                    0.0488     0.0263     0.0463     0.0069
+reset_noise        none                    0.282      0.134      0.278      0.136
+reset_nand         none                    0.0499     0.0434     0.0499     0.0402
 reset_enable       none                    0.0500     0.0500     0.0500     0.0500
 reset_transactions gasp_reset_transactions 0          0          0          0
 lb_switch_v        gasp_lb_switch          0.622      0.622      0.564      0.564
 rb_switch_v        gasp_rb_switch          0.558      0.558      0.503      0.503
 ================== ======================= ========== ========== ========== ==========
 
-Every wire first reaches 95% of VDD within 0.63 ns of the start. After the
+Every wire first reaches 95% of VDD within 0.82 ns of the start. After the
 release no transaction follows, every A and G stays idle, and every wire
 keeps its noise margin. At the least load the release itself sets
 reset_wires. RN rises through the gates of XP12 and XP13 and lifts every
-wire above VDD (to 1.2448 V at tt and 1.1249 V at ss), and the keeper has
-brought it back to 1.2057 V (tt) and 1.0919 V (ss) by the first quiet sample
+wire above VDD (to 1.2384 V at tt and 1.1195 V at ss), and the keeper has
+brought it back to 1.2014 V (tt) and 1.0840 V (ss) by the first quiet sample
 at 2.4 ns.
 
-At the greatest load gasp_reset fails at both corners, on reset_wires alone.
-After the release an empty wire is held only by the keeper XP11 of the stage
-whose L pin it reaches (0.15/0.40 um), because XP8 and the reset devices are
-off. Each aggressor edge moves the loaded wire by about 0.2 V, and the
-keeper does not bring it back into the band within the 0.95 ns to the next
-edge. In the printed rows of the last cycle, the wire's distance from VDD
-decays with a time constant of 0.69 ns (above VDD) and 0.78 ns (below) at
-tt, and 1.12 ns and 1.32 ns at ss. The wire never settles. At tt it swings
-between 1.032 and 1.412 V, and its least margin of -0.0019 is at 3.35 ns,
-when it still lies 62 mV above VDD. At ss it swings between 0.941 and
-1.277 V, and the quiet samples find it at up to 6.8% below VDD and 8.5%
-above. The sizes and the limit are kept as they are.
+At the greatest load the aggressor sets reset_wires. After the release an
+empty wire is held only by the keeper XP11 of the stage whose L pin it
+reaches (0.30/0.40 um), because XP8 and the reset devices are off. Each
+aggressor edge moves the loaded wire by about 0.2 V, and the keeper brings
+it back into the band within the 0.95 ns to the next edge. In the printed
+rows of the last cycle, the wire's distance from VDD decays with a time
+constant of 0.41 ns (above VDD) and 0.45 ns (below) at tt, and 0.61 ns and
+0.69 ns at ss. From 8.1 ns on, the quiet samples repeat at 1.1715 V before
+each rise of the aggressor and 1.2228 V before each fall at tt, and at
+1.0338 V and 1.1166 V at ss. The least margin at tt is that of the low
+samples, 2.4% below VDD. At ss it is at 3.35 ns, where the release and the
+aggressor's first rise have left the wire 4.3% above VDD. With the first
+keepers of 0.15/0.40 um the row failed at the greatest load at both corners
+(runs at commit 0d03fd0), because the keeper did not bring the wire back
+into the band between two aggressor edges.
 
-The row fails when the reset devices lose to the keeper of a full wire. In a
-copy of the four runs, with XP12 and XP13 of the extracted netlist narrowed
-to 0.15 um and lengthened to 0.50 um, every wire stayed full at both corners
-and loads (reset_margin -0.950 to -0.967). At 0.15/0.30 um the wires stayed
-full at ss at both loads, and at tt the greatest load gave -0.0424.
+The row fails when the reset devices lose to the keeper of a full wire. In
+copies of the four runs, with XP12 and XP13 of the extracted netlist
+narrowed to 0.15 um and lengthened to 0.50 um, every wire stayed full (below
+0.18 V) at both corners and loads, and reset_margin was -0.950 to -0.953.
+At 0.15/0.30 um the wires also stayed full everywhere, with the same
+margins.
 
 4.7.2 Comparison
 ~~~~~~~~~~~~~~~~
 
-reset_margin of the run at tt and the greatest load was worked out once
-apart from the reader, from the printed rows of its waveform file. The
-least quiet sample of every wire is that of RLS at 3.35 ns, the last row
-before the aggressor's fall starts, and its margin is the band less the
+reset_margin of the two runs at the greatest load was worked out once apart
+from the reader, from the printed rows of their waveform files. The least
+quiet sample is that of RRS at 3.35 ns at ss, the last row before the
+first fall of the aggressor after the release, and that of RLS at 11.90 ns
+at tt, the last row before a rise. RLS has the same value to seven digits
+at every second quiet sample from 8.10 ns. The margin is the band less the
 wire's distance from VDD. The comparison is given below.
 
 ============ ============ ========== ========== ========== ==============================
 figure       run          bench      worked out difference worked out from
 ============ ============ ========== ========== ========== ==============================
-reset_margin tt, greatest -0.0019433 -0.0019433 0          RLS at 3.35 ns, 1.2623319 V,
-                                                           0.05 - 0.0623319 / 1.2
+reset_margin ss, greatest 0.00694657 0.00694657 0          RRS at 3.35 ns, 1.1264977 V,
+                                                           0.05 - 0.0464977 / 1.08
+reset_margin tt, greatest 0.0262584  0.0262584  0          RLS at 11.90 ns, 1.1715101 V,
+                                                           0.05 - 0.0284899 / 1.2
 ============ ============ ========== ========== ========== ==============================
 
 5 Routed block
