@@ -118,7 +118,7 @@ The following must be kept by every generator.
 
 The cells drawn so far are listed below. Areas are the figures
 CELL.area_um2 of the sign-off run of section 6 (``bash .ci/run`` at commit
-17159c1, signoff 1.6c), which equal the boundary.
+4bae50f, signoff 1.6c), which equal the boundary.
 
 ========== =========================================== ============== ===== ============== =========
 cell       function                                    ports          sites size (um)      area um2
@@ -608,7 +608,7 @@ against the staticizer's NMOS, which holds X low until Y has fallen far
 enough, so a slow Y keeps the fight going. The sizing loop will weigh this
 against area.
 
-The sign-off run of section 6 (commit 09cc6e7) simulated the tables of both
+The sign-off run of section 6 (commit 4bae50f) simulated the tables of both
 cells again at chosen grid points, with pin capacitance, leakage and the
 energies, and its arcs check passed all 62 items at tt and ss.
 
@@ -1486,9 +1486,9 @@ row and staggered between rows, so a well has a tie every 13 um, well
 within the kit's 20 um latch-up distance, and the 24 um of st_sstfb_1 fit
 between two taps. The detailed router runs with seed 1 on two threads, and
 two runs give the same DEF and SDF. The figures below come from ``make
-block`` and ``make routecheck`` at commit 21698fc on two cores (``taskset
--c 6,7``), printed by the flow, by the detailed router's wire-length table
-in flow.log and by the route check.
+block`` and ``make routecheck`` in the CI run of section 6 (``bash
+.ci/run`` at commit 4bae50f, pinned to two cores), printed by the flow, by
+the detailed router's wire-length table in flow.log and by the route check.
 
 ========================== ==============================================
 figure                     value
@@ -1503,7 +1503,7 @@ wire length                4185 um: 1893 on Metal2, 1970 on Metal3, 322
                            on Metal4
 detailed-route violations  0
 pins without access point  none of 456 signal pins (block/routecheck.tcl)
-run time                   10.4 s for the flow and the GDS merge
+run time                   9.8 s for the flow and the GDS merge
 ========================== ==============================================
 
 The flow writes an SDF of the block at tt from the kit's typical Liberty
@@ -1530,7 +1530,7 @@ COND entry, so the C-elements keep the delays of their specify blocks (tt,
 96.6 ps input slew, 23.4 fF). Icarus also runs no timing check, so the
 latches' set-up and hold are not judged by this test.
 
-The run of ``make gatelevel`` at commit 21698fc passed 64 bytes in order
+The run of ``make gatelevel`` in the same CI run passed 64 bytes in order
 with both lanes empty after reset, and the cycle at full rate was 2.170 ns,
 461 million bytes a second. The input stage limits the cycle. Its loop runs
 from rin rising through the two delay gates, st_ac2_1, the AND gate, st_c2_1
@@ -1557,30 +1557,32 @@ half loop                            1.315 ns      0.844 ns
 6 Sign-off
 ==========
 
-The sign-off run of ``bash .ci/run`` at commit 09cc6e7 (``signoff run
-signoff/stlib.toml``, signoff 1.6c, pinned to two cores) judged the five
+The sign-off run of ``bash .ci/run`` at commit 4bae50f (``signoff run
+signoff/stlib.toml``, signoff 1.6c, pinned to two cores) judged the six
 cells, the ring and protocol benches and the routed block. Its checks and
-their outcomes are given below. The failing items (the Liberty
-of st_sstfb_1 and the protocol row pulse width active at the greatest load)
-stand on signoff/pending, so the verdict in CI is SIGNOFF OPEN.
+their outcomes are given below. The failing items (the Liberty of
+st_sstfb_1 and st_gasp_1 and the protocol row sstfb_pw_active at the
+greatest load) stand on signoff/pending, so the verdict in CI is SIGNOFF
+OPEN.
 
 ========= ======== ============================================================
 check     items    outcome
 ========= ======== ============================================================
-drc       5 of 5   pass, all five cells
-abutment  1 of 1   pass, every pair of row cells with kit cells, 10 rows
-lvs       10 of 10 pass
-pex       5 of 5   pass
-lef       15 of 15 pass
-original  3 of 3   pass, the cells with devices
-logic     10 of 10 pass, both C-elements at tt and ss, st_sstfb_1 by
-                   ring_sstfb_three
-liberty   30 of 32 open, st_sstfb_1 has no Liberty yet at tt and ss
+drc       6 of 6   pass, all six cells
+abutment  1 of 1   pass, every pair of row cells with kit cells
+lvs       12 of 12 pass
+pex       6 of 6   pass
+lef       18 of 18 pass
+original  4 of 4   pass, the cells with devices
+logic     11 of 11 pass, both C-elements at tt and ss, st_sstfb_1 by
+                   ring_sstfb_three and st_gasp_1 by ring_gasp_four
+liberty   30 of 34 open, st_sstfb_1 and st_gasp_1 have no Liberty yet
 arcs      62 of 62 pass, both C-elements at tt and ss
-spec      19 of 20 every ring row passes; every protocol row passes but
-                   sstfb_pw_active, open at the greatest load
-rebuilt   8 of 8   pass, committed LEF, Liberty and Verilog equal the build
-routed    7 of 7   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
+spec      32 of 33 every ring row and the reset row of st_gasp_1 pass; every
+                   protocol row of st_sstfb_1 passes but sstfb_pw_active,
+                   open at the greatest load
+rebuilt   9 of 9   pass, committed LEF, Liberty and Verilog equal the build
+routed    8 of 8   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass
 faults    1 of 1   pass, pin A of st_c2_1 moved off its Metal2 track is caught
 ========= ======== ============================================================

@@ -182,27 +182,27 @@ U5   A tri-state buffer released through a          medium   Each converter chan
 ======================
 
 CI was run on a fresh clone pinned to two cores (``taskset -c 0,1 bash
-.ci/run``, empty HOME) at commit 09cc6e7, after the ring bench was split
-into one run per token count. Each step's time, as the CI log printed it, is
-given below beside the run at commit 6a50ff0 before the last test changes
-and the run at commit e6f421f, the landing before the split, which was
-pinned the same way. The total is far below the 50 minutes at which counts
-are cut, and the faults counted so far are one of the 11 budgeted.
+.ci/run``, empty HOME). Each step's time, as the CI log printed it, is given
+below for the landing before the ring bench was split (commit e6f421f), for
+the split (commit 09cc6e7) and for the library with st_gasp_1, its ring
+bench, its reset row and its lane in the block (commit 4bae50f). The total
+is far below the 50 minutes at which counts are cut, and the faults counted
+so far are one of the 11 budgeted.
 
 =========== =========== =========== =========== ==========================================
-step        e6f421f     6a50ff0     09cc6e7     contains at 09cc6e7
+step        e6f421f     09cc6e7     4bae50f     contains at 4bae50f
 =========== =========== =========== =========== ==========================================
-install     0 s         0 s         0 s         packages present, tools found
-tests       42.7 s      54.3 s      52.4 s      581 unit tests, a full build in a copy
+install     0 s         0 s         1 s         packages present, tools found
+tests       42.7 s      52.4 s      57.9 s      707 unit tests, a full build in a copy
                                                 among them
-rebuild     30.3 s      30.0 s      33.6 s      every view, with 30.1 s of
+rebuild     30.3 s      33.6 s      33.1 s      every view, with 29.5 s of
                                                 characterisation
-pincheck    0.1 s       0.1 s       0.1 s       11 pins of five cells
-block       4.0 s       4.1 s       4.1 s       flow and GDS merge of fifo_bd
-routecheck  0.0 s       0.0 s       0.0 s       204 signal pins
+pincheck    0.1 s       0.1 s       0.1 s       15 pins of six cells
+block       4.0 s       4.1 s       9.8 s       flow and GDS merge of fifo_bd, 671
+                                                instances
+routecheck  0.0 s       0.0 s       0.0 s       456 signal pins
 gatelevel   0.0 s       0.0 s       0.0 s       96 bytes through the routed block
-signoff     397.3 s     167.0 s     179.1 s     every check; spec 178 s of it, with
-                                                the ring's eight runs and the protocol
-                                                bench's four side by side
-total       475 s       256 s       270 s
+signoff     397.3 s     179.1 s     208.6 s     every check; spec 207 s of it, with 16
+                                                ring runs and 8 protocol runs
+total       475 s       270 s       311 s
 =========== =========== =========== =========== ==========================================
