@@ -239,16 +239,35 @@ test gatelevel-3.5 {KIT unset means ihp-sg13g2} -body {
 # GasP lane
 # ----------------------------------------------------------------------------
 
+# The generated netlist with one supply-strength assign planted before its
+# endmodule, written to the scratch folder as NAME.v; returns its path.
+proc planted {name assign} {
+    set clean [file join $::scratch fifo_bd.v]
+    exec env -u KIT $::tclsh [file join $::root block fifo_bd generate.tcl] $clean
+    set channel [open $clean r]
+    set text [read $channel]
+    close $channel
+    set at [string last "endmodule" $text]
+    if {$at < 0} {
+        error "planted: the generated netlist has no endmodule"
+    }
+    set path [file join $::scratch $name.v]
+    set channel [open $path w]
+    puts -nonewline $channel "[string range $text 0 $at-1]    assign (supply1, supply0) $assign;\n[string range $text $at end]"
+    close $channel
+    return $path
+}
+
 test gatelevel-4.1 {a GasP wire held low through reset fails} -body {
-    run [file join $cases gasp_wire_low.v]
+    run [planted gasp_wire_low "gasp_wire\[4\] = 1'b0"]
 } -result {1 {gatelevel: FAIL gasp_wire_low.v: errors=2 (bench: 20.00 ns: reset left a wire of the GasP lane other than high)}}
 
 test gatelevel-4.2 {a G of the GasP lane held high through reset fails} -body {
-    run [file join $cases gasp_enable_high.v]
+    run [planted gasp_enable_high "gasp_enable\[2\] = 1'b1"]
 } -result {1 {gatelevel: FAIL gasp_enable_high.v: errors=2 (bench: 20.00 ns: reset left a G of the GasP lane other than low)}}
 
 test gatelevel-4.3 {a G of the GasP lane that rises after reset fails} -body {
-    run [file join $cases gasp_enable_late.v]
+    run [planted gasp_enable_late "gasp_enable\[2\] = ain"]
 } -match glob -result {1 {gatelevel: FAIL gasp_enable_late.v: errors=* (bench: * ns: the GasP lane moved after reset)}}
 
 # ----------------------------------------------------------------------------
