@@ -127,12 +127,10 @@ proc ringdecks::reference {} {
 # Control block
 # ----------------------------------------------------------------------------
 
-proc ringdecks::control {word warmup transactions rings} {
+# .control opening and the counts of a run
+proc ringdecks::opening {warmup transactions} {
     variable stages
-    variable counts
-    set tokens [dict get $counts $word]
-    set lines {}
-    lappend lines .control "set wr_singlescale" "set wr_vecnames" ""
+    set lines [list .control "set wr_singlescale" "set wr_vecnames" ""]
     foreach {name value} [list stages $stages warmup $warmup transactions $transactions \
             inverters 5 periods 10] {
         lappend lines [format "let %-12s = %s" $name $value]
@@ -143,6 +141,28 @@ proc ringdecks::control {word warmup transactions rings} {
     lappend lines [format "let %-12s = %s" fo4_end "2 + periods"]
     lappend lines [format "let %-12s = %s" fo4_stop "fo4_end - 0.2"]
     lappend lines ""
+    return $lines
+}
+
+# lines after the transient: the stop's note, the supply and the counts
+proc ringdecks::after_run {} {
+    set lines [list \
+        "* ngspice reports a stop as 'Too many iterations without convergence' and" \
+        "* 'tran simulation interrupted'. The points up to the stop stand as computed." \
+        "" \
+        "let supply = v(vdd)\[0\]" \
+        "let half   = supply / 2"]
+    foreach name {supply stages warmup transactions inverters periods} {
+        lappend lines "echo $name = \$&$name"
+    }
+    return $lines
+}
+
+proc ringdecks::control {word warmup transactions rings} {
+    variable counts
+    set tokens [dict get $counts $word]
+    set lines {}
+    lappend lines {*}[opening $warmup $transactions]
 
     set whens {}
     foreach {ring placed} $rings {
@@ -162,14 +182,7 @@ proc ringdecks::control {word warmup transactions rings} {
         "* longer with 50 ps. The stops end the run long before 1 us." \
         "tran 10p 1u" \
         "" \
-        "* ngspice reports a stop as 'Too many iterations without convergence' and" \
-        "* 'tran simulation interrupted'. The points up to the stop stand as computed." \
-        "" \
-        "let supply = v(vdd)\[0\]" \
-        "let half   = supply / 2"
-    foreach name {supply stages warmup transactions inverters periods} {
-        lappend lines "echo $name = \$&$name"
-    }
+        {*}[after_run]
 
     set probes {}
     foreach {ring placed} $rings {
@@ -299,20 +312,9 @@ proc ringdecks::ring3 {} {
 }
 
 proc ringdecks::gasp_control {word warmup transactions tokens} {
-    variable stages
     set ring $word
     set lines {}
-    lappend lines .control "set wr_singlescale" "set wr_vecnames" ""
-    foreach {name value} [list stages $stages warmup $warmup transactions $transactions \
-            inverters 5 periods 10] {
-        lappend lines [format "let %-12s = %s" $name $value]
-    }
-    lappend lines [format "let %-12s = %s" last "warmup + transactions"]
-    lappend lines [format "let %-12s = %s" end "last - 0.2"]
-    lappend lines [format "let %-12s = %s" ceiling "6 * last"]
-    lappend lines [format "let %-12s = %s" fo4_end "2 + periods"]
-    lappend lines [format "let %-12s = %s" fo4_stop "fo4_end - 0.2"]
-    lappend lines ""
+    lappend lines {*}[opening $warmup $transactions]
 
     lappend lines \
         "* Stop once the ring has counted its transactions and both references" \
@@ -326,14 +328,7 @@ proc ringdecks::gasp_control {word warmup transactions tokens} {
         "* end the run long before 1 us." \
         "tran 10p 1u" \
         "" \
-        "* ngspice reports a stop as 'Too many iterations without convergence' and" \
-        "* 'tran simulation interrupted'. The points up to the stop stand as computed." \
-        "" \
-        "let supply = v(vdd)\[0\]" \
-        "let half   = supply / 2"
-    foreach name {supply stages warmup transactions inverters periods} {
-        lappend lines "echo $name = \$&$name"
-    }
+        {*}[after_run]
 
     # One wire a channel, so the reader takes no token values.
     lappend lines "echo rails = 1" "" \
