@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] protocol.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tech sizes.tcl]
 
 namespace eval floats {
-    variable numbers {supply vtp table_long}
+    variable numbers {supply vtp table_long phases}
     variable sizes   {wp_drive wn_hold l_hold wn_drive wp_hold wn_rst}
     variable columns {n_short n_long p_short p_long n_short_off n_long_off p_short_off p_long_off}
 
@@ -187,46 +187,18 @@ proc floats::leakage {tables sizes supply} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# the figures of a log, a gate waveform file, a table file and a size table,
-# as name value pairs in print order
-proc floats::figures {log gates_text tables_text sizes_path} {
-    variable numbers
+# least conductance of one ring's rails from its first pull-up on, as
+# {least at start each}, each being floats_RAIL_us pairs
+proc floats::ring {gates tables sizes supply vtp} {
     variable rails
-    set found [lines $log]
-    foreach name $numbers {
-        set $name [number $found $name]
-        if {[set $name] <= 0} {
-            error "$name is [set $name], not above zero"
-        }
-    }
-    set sizes [sizes $sizes_path]
-    if {abs($table_long - [dict get $sizes l_hold]) > 1e-6} {
-        error "the long table devices are $table_long um long, not l_hold = [dict get $sizes l_hold] um"
-    }
-    if {[catch {tables $tables_text $supply} tables]} {
-        error "tables: $tables"
-    }
-    if {[catch {protocol::waves $gates_text} gates]} {
-        error "gates: $gates"
-    }
-
-    if {[catch {
-        set times [protocol::vector $gates time]
-        set start [start $gates $supply $vtp]
-        set conductances [dict create]
-        foreach {name ends} $rails {
-            dict set conductances $name [rail $gates $tables $sizes {*}$ends]
-        }
-    } message]} {
-        error "gates: $message"
-    }
-
+    set times [protocol::vector $gates time]
+    set start [start $gates $supply $vtp]
     set least Inf
     set at {}
     set each {}
-    dict for {name values} $conductances {
+    foreach {name ends} $rails {
         set rail_least Inf
-        foreach time $times value $values {
+        foreach time $times value [rail $gates $tables $sizes {*}$ends] {
             if {$time < $start} continue
             if {$value < $rail_least} {
                 set rail_least $value
@@ -238,8 +210,60 @@ proc floats::figures {log gates_text tables_text sizes_path} {
         }
         lappend each floats_${name}_us [expr {$rail_least * 1e6}]
     }
-    list floats_us [expr {$least * 1e6}] {*}$each floats_at_ns [expr {$at * 1e9}] \
-        floats_start_ns [expr {$start * 1e9}] \
+    list $least $at $start $each
+}
+
+# the figures of a log, the first ring's gate waveform file, a table file,
+# a size table and the gate waveform files of the further rings, as name
+# value pairs in print order; the least is taken over the rings, whose
+# count the log gives
+proc floats::figures {log gates_text tables_text sizes_path args} {
+    variable numbers
+    set found [lines $log]
+    foreach name $numbers {
+        set $name [number $found $name]
+        if {[set $name] <= 0} {
+            error "$name is [set $name], not above zero"
+        }
+    }
+    if {$phases != round($phases)} {
+        error "phases is $phases, not a whole number"
+    }
+    if {[llength $args] + 1 != $phases} {
+        error "the log gives [expr {int($phases)}] rings, and [expr {[llength $args] + 1}] gate files were read"
+    }
+    set sizes [sizes $sizes_path]
+    if {abs($table_long - [dict get $sizes l_hold]) > 1e-6} {
+        error "the long table devices are $table_long um long, not l_hold = [dict get $sizes l_hold] um"
+    }
+    if {[catch {tables $tables_text $supply} tables]} {
+        error "tables: $tables"
+    }
+
+    set least Inf
+    set rail_least [dict create]
+    set index 0
+    foreach text [list $gates_text {*}$args] {
+        set file [expr {$index ? "gates_$index" : "gates"}]
+        if {[catch {
+            set gates [protocol::ring [protocol::waves $text] xphase$index [expr {$index > 0}]]
+            ring $gates $tables $sizes $supply $vtp
+        } result]} {
+            error "$file: $result"
+        }
+        lassign $result ring_least ring_at ring_start each
+        if {$ring_least < $least} {
+            lassign [list $ring_least $ring_at $ring_start $index] least at start at_ring
+        }
+        foreach {name value} $each {
+            if {![dict exists $rail_least $name] || $value < [dict get $rail_least $name]} {
+                dict set rail_least $name $value
+            }
+        }
+        incr index
+    }
+    list floats_us [expr {$least * 1e6}] {*}$rail_least floats_at_ns [expr {$at * 1e9}] \
+        floats_start_ns [expr {$start * 1e9}] floats_ring $at_ring \
         floats_leakage_us [expr {[leakage $tables $sizes $supply] * 1e6}]
 }
 
@@ -253,9 +277,10 @@ proc floats::main {arguments} {
         return 2
     }
     lassign $arguments log_path gates_path tables_path sizes_path
-    benchlog::report floats.tcl [list $log_path $gates_path $tables_path] [list apply {
-        {sizes log gates tables} {floats::figures $log $gates $tables $sizes}
-    } $sizes_path]
+    benchlog::report floats.tcl [list $log_path $gates_path $tables_path {*}[benchlog::rings $log_path $gates_path]] \
+        [list apply {
+            {sizes log gates tables args} {floats::figures $log $gates $tables $sizes {*}$args}
+        } $sizes_path]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

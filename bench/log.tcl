@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval benchlog {
-    namespace export lines value number report
+    namespace export lines value number report rings
 }
 
 # every "name = value" line and every failed measure of a log; returns a dict
@@ -50,6 +50,25 @@ proc benchlog::number {found name} {
         error "the measure $name failed"
     }
     return $value
+}
+
+# the files of the further rings of a run, PATH_1 to PATH_N-1 for the N
+# rings that its log gives; none where the log gives no whole count from 2
+# to 100, which the reader of the figures then refuses
+proc benchlog::rings {log_path path} {
+    if {[catch {
+        set channel [open $log_path r]
+        set log [read $channel]
+        close $channel
+        number [lines $log] phases
+    } count] || $count != round($count) || $count < 2 || $count > 100} {
+        return {}
+    }
+    set result {}
+    for {set index 1} {$index < $count} {incr index} {
+        lappend result ${path}_$index
+    }
+    return $result
 }
 
 # a bench script's command line: reads the files of paths, passes their texts

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval protocol {
-    variable numbers {supply load transactions reset_release reset_window vtn vtp inv_lo_switch inv_hi_switch}
+    variable numbers {supply load transactions reset_release reset_window vtn vtp inv_lo_switch inv_hi_switch phases}
 
     # channels of the stage under test: pull-up gates of rails 0 and 1 at the
     # sender, pull-down gate at the receiver
@@ -98,6 +98,26 @@ proc protocol::vector {waves name} {
         error "the waveform file holds no $name"
     }
     dict get $waves $name
+}
+
+# the columns of one ring's waveform file under the names of the stages
+# alone, v(PREFIX.NODE) read as v(NODE); where strict, every column but the
+# scale must carry the prefix
+proc protocol::ring {waves prefix strict {scale time}} {
+    set result [dict create]
+    dict for {name values} $waves {
+        set head "v($prefix."
+        if {[string first $head $name] == 0 && [string index $name end] eq ")"} {
+            set name "v([string range $name [string length $head] end]"
+        } elseif {$strict && $name ne $scale} {
+            error "the column $name is not of $prefix"
+        }
+        if {[dict exists $result $name]} {
+            error "the waveform file holds $name twice"
+        }
+        dict set result $name $values
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -462,14 +482,12 @@ proc protocol::aligned {times values name pulse end side supply} {
     return [expr {abs($lag)}]
 }
 
-# figures of the hold and pulse-width rows, as name value pairs in print
-# order; times in seconds are printed in picoseconds and margins as fractions
-# of the supply
-proc protocol::timing {waves aligned supply vtn vtp low_switch high_switch count} {
+# figures of the hold and pulse-width rows of one ring with the free-running
+# aggressor, as name value pairs in print order; times in seconds are
+# printed in picoseconds and margins as fractions of the supply
+proc protocol::timing {waves supply vtn vtp low_switch high_switch count} {
     variable channels
     variable ends
-    variable aligned_channels
-    variable aligned_rails
     variable margin
     variable finish
     set high_limit [expr {$high_switch + $margin * $supply}]
@@ -527,7 +545,27 @@ proc protocol::timing {waves aligned supply vtn vtp low_switch high_switch count
         }
     }
 
-    # aligned copy, one aggressor a rail
+    set active [expr {min($active_up, $active_down)}]
+    set inactive [expr {min($inactive_up, $inactive_down)}]
+    return [list hold_margin $hold \
+        pw_active_ps [expr {$active * 1e12}] \
+        pw_active_up_ps [expr {$active_up * 1e12}] \
+        pw_active_down_ps [expr {$active_down * 1e12}] \
+        pw_inactive_ps [expr {$inactive * 1e12}] \
+        pw_inactive_up_ps [expr {$inactive_up * 1e12}] \
+        pw_inactive_down_ps [expr {$inactive_down * 1e12}] \
+        pw_inactive_noise $inactive_noise]
+}
+
+# figures of pulse width active's noise on the copy with one aligned
+# aggressor a rail, {pw_active_noise aligned_skew_ps}
+proc protocol::aligned_timing {aligned supply vtn vtp low_switch high_switch count} {
+    variable aligned_channels
+    variable aligned_rails
+    variable margin
+    set high_limit [expr {$high_switch + $margin * $supply}]
+    set low_limit [expr {$low_switch - $margin * $supply}]
+
     set times [vector $aligned time]
     set active_noise Inf
     set skew 0.0
@@ -566,18 +604,7 @@ proc protocol::timing {waves aligned supply vtn vtp low_switch high_switch count
         }
     }
 
-    set active [expr {min($active_up, $active_down)}]
-    set inactive [expr {min($inactive_up, $inactive_down)}]
-    return [list hold_margin $hold \
-        pw_active_ps [expr {$active * 1e12}] \
-        pw_active_up_ps [expr {$active_up * 1e12}] \
-        pw_active_down_ps [expr {$active_down * 1e12}] \
-        pw_active_noise $active_noise \
-        aligned_skew_ps [expr {$skew * 1e12}] \
-        pw_inactive_ps [expr {$inactive * 1e12}] \
-        pw_inactive_up_ps [expr {$inactive_up * 1e12}] \
-        pw_inactive_down_ps [expr {$inactive_down * 1e12}] \
-        pw_inactive_noise $inactive_noise]
+    return [list pw_active_noise $active_noise aligned_skew_ps [expr {$skew * 1e12}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -687,30 +714,12 @@ proc protocol::reset {waves supply switch release window} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# the figures of a log, its waveform file and the aligned copy's waveform
-# file, as name value pairs in print order
-proc protocol::figures {log text aligned_text} {
-    variable numbers
+# figures of the no-fight, swing, hold and pulse-width rows of one ring, as
+# name value pairs in print order
+proc protocol::ring_figures {waves supply vtn vtp low_switch high_switch count} {
     variable channels
     variable rails
-    set found [lines $log]
-    foreach name $numbers {
-        set $name [number $found $name]
-    }
-    foreach name {supply transactions reset_window vtn vtp inv_lo_switch inv_hi_switch} {
-        if {[set $name] <= 0} {
-            error "$name is [set $name], not above zero"
-        }
-    }
-    if {$transactions != round($transactions)} {
-        error "transactions is $transactions, not a whole number"
-    }
-    set waves [waves $text]
     set times [vector $waves time]
-
-    set figures [list vtn_v $vtn vtp_v $vtp inv_lo_v $inv_lo_switch inv_hi_v $inv_hi_switch]
-    lassign [reset $waves $supply $inv_lo_switch $reset_release $reset_window] reset_rails reset_states
-    lappend figures reset_margin [expr {min($reset_rails, $reset_states)}] reset_rails $reset_rails reset_states $reset_states
 
     set least Inf
     set each {}
@@ -719,7 +728,7 @@ proc protocol::figures {log text aligned_text} {
         lassign $nodes up0 up1 down
         if {[catch {
             fight $times [vector $waves $up0] [vector $waves $up1] [vector $waves $down] \
-                $supply $vtn $vtp [expr {int($transactions)}]
+                $supply $vtn $vtp $count
         } result]} {
             error "channel [string toupper $channel]: $result"
         }
@@ -728,7 +737,7 @@ proc protocol::figures {log text aligned_text} {
         lappend each ${channel}_release_ps [expr {$release * 1e12}] ${channel}_return_ps [expr {$return * 1e12}]
         dict set lasts $channel $last
     }
-    lappend figures fight_ps [expr {$least * 1e12}] {*}$each
+    set figures [list fight_ps [expr {$least * 1e12}] {*}$each]
 
     set band_least Inf
     set noise_least Inf
@@ -737,7 +746,7 @@ proc protocol::figures {log text aligned_text} {
         foreach {rail up} $nodes {
             if {[catch {
                 swing $times [vector $waves $rail] [vector $waves $up] $down \
-                    $supply $vtn $vtp $inv_lo_switch $inv_hi_switch [dict get $lasts $channel]
+                    $supply $vtn $vtp $low_switch $high_switch [dict get $lasts $channel]
             } result]} {
                 error "$rail: $result"
             }
@@ -747,12 +756,99 @@ proc protocol::figures {log text aligned_text} {
         }
     }
     lappend figures swing_margin [expr {min($band_least, $noise_least)}] swing_band $band_least swing_noise $noise_least
+    lappend figures {*}[timing $waves $supply $vtn $vtp $low_switch $high_switch $count]
+    return $figures
+}
+
+namespace eval protocol {
+    # figures whose ring of least value is printed as NAME_ring
+    variable located {fight_ps swing_margin hold_margin pw_active_ps pw_inactive_ps pw_inactive_noise}
+}
+
+# the least of each figure over the rings, the figure lists given in ring
+# order, with the index of the ring that gave it for the located figures;
+# the first ring wins a tie
+proc protocol::least_over {each} {
+    variable located
+    set names [dict keys [lindex $each 0]]
+    set result {}
+    foreach name $names {
+        set least Inf
+        set at {}
+        set index 0
+        foreach figures $each {
+            if {![dict exists $figures $name]} {
+                error "ring $index gives no $name"
+            }
+            set value [dict get $figures $name]
+            if {$at eq "" || $value < $least} {
+                set least $value
+                set at $index
+            }
+            incr index
+        }
+        lappend result $name $least
+        if {$name in $located} {
+            lappend result [string map {_ps "" _margin ""} $name]_ring $at
+        }
+    }
+    return $result
+}
+
+# the figures of a log, the first ring's waveform file (which holds the
+# reset copy too), the aligned copy's waveform file and those of the further
+# rings, as name value pairs in print order; the rows read the least over
+# the rings, whose count the log gives
+proc protocol::figures {log text aligned_text args} {
+    variable numbers
+    set found [lines $log]
+    foreach name $numbers {
+        set $name [number $found $name]
+    }
+    foreach name {supply transactions reset_window vtn vtp inv_lo_switch inv_hi_switch} {
+        if {[set $name] <= 0} {
+            error "$name is [set $name], not above zero"
+        }
+    }
+    foreach name {transactions phases} {
+        if {[set $name] != round([set $name])} {
+            error "$name is [set $name], not a whole number"
+        }
+    }
+    if {$phases < 1} {
+        error "phases is $phases, not at least 1"
+    }
+    if {[llength $args] + 1 != $phases} {
+        error "the log gives [expr {int($phases)}] rings, and [expr {[llength $args] + 1}] waveform files were read"
+    }
+    set waves [waves $text]
+    set first [ring $waves xphase0 0]
+
+    set figures [list vtn_v $vtn vtp_v $vtp inv_lo_v $inv_lo_switch inv_hi_v $inv_hi_switch]
+    lassign [reset $waves $supply $inv_lo_switch $reset_release $reset_window] reset_rails reset_states
+    lappend figures reset_margin [expr {min($reset_rails, $reset_states)}] reset_rails $reset_rails reset_states $reset_states
+
+    set count [expr {int($transactions)}]
+    set each [list [ring_figures $first $supply $vtn $vtp $inv_lo_switch $inv_hi_switch $count]]
+    set index 0
+    foreach phase_text $args {
+        incr index
+        if {[catch {
+            set rung [ring [waves $phase_text] xphase$index 1]
+            ring_figures $rung $supply $vtn $vtp $inv_lo_switch $inv_hi_switch $count
+        } result]} {
+            error "ring $index: $result"
+        }
+        lappend each $result
+    }
+    set least [least_over $each]
 
     if {[catch {waves $aligned_text} aligned]} {
         error "aligned copy: $aligned"
     }
-    lappend figures {*}[timing $waves $aligned $supply $vtn $vtp $inv_lo_switch $inv_hi_switch \
-        [expr {int($transactions)}]]
+    lappend figures {*}$least \
+        {*}[aligned_timing $aligned $supply $vtn $vtp $inv_lo_switch $inv_hi_switch $count] \
+        rings [llength $each]
     return $figures
 }
 
@@ -765,7 +861,9 @@ proc protocol::main {arguments} {
         puts stderr "usage: tclsh bench/protocol.tcl RUN_LOG WAVES ALIGNED"
         return 2
     }
-    benchlog::report protocol.tcl $arguments protocol::figures
+    lassign $arguments log_path waves_path
+    benchlog::report protocol.tcl [list {*}$arguments {*}[benchlog::rings $log_path $waves_path]] \
+        protocol::figures
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

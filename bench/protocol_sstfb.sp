@@ -21,12 +21,67 @@ Vagg   agg    0  pulse(0 {vdd} 0.5n 125p 125p 0.825n 1.9n)
 * three. The channel from right back to left is crossed (R0 to L1, R1 to L0),
 * so the one token changes value on every lap and the stage under test sees
 * values 0 and 1 in turn. Its L channel runs from ls to lr, its R channel from
-* rs to rr.
+* rs to rr. load = 0 abuts the pins. load = 1 puts 20 fF of wire with 100 ohm
+* in series on every rail of both channels of the stage under test, as a pi
+* section with 7.5 fF to ground and 2.5 fF to the aggressor at each end.
+.subckt main_ring vdd rn agg
 Xleft        x1          x0          ls0         ls1         rn      vdd  0  st_sstfb_1
 Xdut         lr0         lr1         rs0         rs1         rn      vdd  0  st_sstfb_1
 Xright       rr0         rr1         x0          x1          rn      vdd  0  st_sstfb_1
 .ic v(x0)={vdd} v(x1)=0 v(ls0)=0 v(ls1)=0 v(lr0)=0 v(lr1)=0
 +   v(rs0)=0 v(rs1)=0 v(rr0)=0 v(rr1)=0
+
+Rls0   ls0   lr0   {max(100*load, 0.01)}
+Rls1   ls1   lr1   {max(100*load, 0.01)}
+Rrs0   rs0   rr0   {max(100*load, 0.01)}
+Rrs1   rs1   rr1   {max(100*load, 0.01)}
+
+Cls0   ls0   0     {7.5f*load}
+Clr0   lr0   0     {7.5f*load}
+Cls1   ls1   0     {7.5f*load}
+Clr1   lr1   0     {7.5f*load}
+Crs0   rs0   0     {7.5f*load}
+Crr0   rr0   0     {7.5f*load}
+Crs1   rs1   0     {7.5f*load}
+Crr1   rr1   0     {7.5f*load}
+
+Cals0  ls0   agg   {2.5f*load}
+Calr0  lr0   agg   {2.5f*load}
+Cals1  ls1   agg   {2.5f*load}
+Calr1  lr1   agg   {2.5f*load}
+Cars0  rs0   agg   {2.5f*load}
+Carr0  rr0   agg   {2.5f*load}
+Cars1  rs1   agg   {2.5f*load}
+Carr1  rr1   agg   {2.5f*load}
+.ends main_ring
+
+Xphase0      vdd         rn          agg         main_ring
+
+* At the greatest load, nine further rings each take the aggressor at a
+* later first edge, 0.19 ns apart, so the ten starts cover its period. An
+* edge late in a pull-up's pulse, which a single start can miss, is then
+* met on some ring. The rows read the least over the ten rings.
+.csparam phase_count = {load > 0 ? 10 : 1}
+.if (load > 0)
+Vagg1  agg1   0  pulse(0 {vdd} 0.69n 125p 125p 0.825n 1.9n)
+Vagg2  agg2   0  pulse(0 {vdd} 0.88n 125p 125p 0.825n 1.9n)
+Vagg3  agg3   0  pulse(0 {vdd} 1.07n 125p 125p 0.825n 1.9n)
+Vagg4  agg4   0  pulse(0 {vdd} 1.26n 125p 125p 0.825n 1.9n)
+Vagg5  agg5   0  pulse(0 {vdd} 1.45n 125p 125p 0.825n 1.9n)
+Vagg6  agg6   0  pulse(0 {vdd} 1.64n 125p 125p 0.825n 1.9n)
+Vagg7  agg7   0  pulse(0 {vdd} 1.83n 125p 125p 0.825n 1.9n)
+Vagg8  agg8   0  pulse(0 {vdd} 2.02n 125p 125p 0.825n 1.9n)
+Vagg9  agg9   0  pulse(0 {vdd} 2.21n 125p 125p 0.825n 1.9n)
+Xphase1      vdd         rn          agg1        main_ring
+Xphase2      vdd         rn          agg2        main_ring
+Xphase3      vdd         rn          agg3        main_ring
+Xphase4      vdd         rn          agg4        main_ring
+Xphase5      vdd         rn          agg5        main_ring
+Xphase6      vdd         rn          agg6        main_ring
+Xphase7      vdd         rn          agg7        main_ring
+Xphase8      vdd         rn          agg8        main_ring
+Xphase9      vdd         rn          agg9        main_ring
+.endif
 
 * Reset copy: every rail full and every state node active when RN is
 * released at 2 ns.
@@ -42,26 +97,12 @@ Xreset_right rrr0        rrr1        xr0         xr1         rst_rn  vdd  0  st_
 * ----------------------------------------------------------------------------
 * Channel loads
 * ----------------------------------------------------------------------------
-* load = 0 abuts the pins. load = 1 puts 20 fF of wire with 100 ohm in series
-* on every rail of both channels of the stage under test, as a pi section
-* with 7.5 fF to ground and 2.5 fF to the aggressor at each end.
-Rls0   ls0   lr0   {max(100*load, 0.01)}
-Rls1   ls1   lr1   {max(100*load, 0.01)}
-Rrs0   rs0   rr0   {max(100*load, 0.01)}
-Rrs1   rs1   rr1   {max(100*load, 0.01)}
+* The reset copy carries the same loads as the rings above.
 Rrls0  rls0  rlr0  {max(100*load, 0.01)}
 Rrls1  rls1  rlr1  {max(100*load, 0.01)}
 Rrrs0  rrs0  rrr0  {max(100*load, 0.01)}
 Rrrs1  rrs1  rrr1  {max(100*load, 0.01)}
 
-Cls0   ls0   0     {7.5f*load}
-Clr0   lr0   0     {7.5f*load}
-Cls1   ls1   0     {7.5f*load}
-Clr1   lr1   0     {7.5f*load}
-Crs0   rs0   0     {7.5f*load}
-Crr0   rr0   0     {7.5f*load}
-Crs1   rs1   0     {7.5f*load}
-Crr1   rr1   0     {7.5f*load}
 Crls0  rls0  0     {7.5f*load}
 Crlr0  rlr0  0     {7.5f*load}
 Crls1  rls1  0     {7.5f*load}
@@ -71,14 +112,6 @@ Crrr0  rrr0  0     {7.5f*load}
 Crrs1  rrs1  0     {7.5f*load}
 Crrr1  rrr1  0     {7.5f*load}
 
-Cals0  ls0   agg   {2.5f*load}
-Calr0  lr0   agg   {2.5f*load}
-Cals1  ls1   agg   {2.5f*load}
-Calr1  lr1   agg   {2.5f*load}
-Cars0  rs0   agg   {2.5f*load}
-Carr0  rr0   agg   {2.5f*load}
-Cars1  rs1   agg   {2.5f*load}
-Carr1  rr1   agg   {2.5f*load}
 Carls0 rls0  agg   {2.5f*load}
 Carlr0 rlr0  agg   {2.5f*load}
 Carls1 rls1  agg   {2.5f*load}
@@ -209,7 +242,9 @@ echo transactions = 6
 echo reset_release = 2.05e-9
 echo reset_window = 20e-9
 
-wrdata waves v(agg) v(ls0) v(ls1) v(lr0) v(lr1) v(rs0) v(rs1) v(rr0) v(rr1) v(xleft.s0) v(xleft.s1) v(xdut.a) v(xdut.s0) v(xdut.s1) v(xright.a) v(rls0) v(rls1) v(rlr0) v(rlr1) v(rrs0) v(rrs1) v(rrr0) v(rrr1) v(xreset_dut.s0) v(xreset_dut.s1) v(xreset_dut.a)
+echo phases = $&phase_count
+
+wrdata waves v(agg) v(xphase0.ls0) v(xphase0.ls1) v(xphase0.lr0) v(xphase0.lr1) v(xphase0.rs0) v(xphase0.rs1) v(xphase0.rr0) v(xphase0.rr1) v(xphase0.xleft.s0) v(xphase0.xleft.s1) v(xphase0.xdut.a) v(xphase0.xdut.s0) v(xphase0.xdut.s1) v(xphase0.xright.a) v(rls0) v(rls1) v(rlr0) v(rlr1) v(rrs0) v(rrs1) v(rrr0) v(rrr1) v(xreset_dut.s0) v(xreset_dut.s1) v(xreset_dut.a)
 
 * Threshold current 100 nA times W/L.
 dc vsweep 0 $&supply 1m
@@ -264,7 +299,15 @@ Xoff_p_long  off_p_long   table  vdd  vdd  sg13_lv_pmos w=1u l={table_long * 1e-
 setplot tran1
 echo table_vds = $&table_vds_value
 echo table_long = $&table_long_value
-wrdata gates v(xleft.s0) v(xleft.s1) v(xleft.k0) v(xleft.k1) v(xleft.m0) v(xleft.m1) v(xleft.a) v(xleft.rst) v(xdut.s0) v(xdut.s1) v(xdut.k0) v(xdut.k1) v(xdut.m0) v(xdut.m1) v(xdut.a) v(xdut.rst) v(xright.s0) v(xright.s1) v(xright.k0) v(xright.k1) v(xright.m0) v(xright.m1) v(xright.a) v(xright.rst)
+wrdata gates v(xphase0.xleft.s0) v(xphase0.xleft.s1) v(xphase0.xleft.k0) v(xphase0.xleft.k1) v(xphase0.xleft.m0) v(xphase0.xleft.m1) v(xphase0.xleft.a) v(xphase0.xleft.rst) v(xphase0.xdut.s0) v(xphase0.xdut.s1) v(xphase0.xdut.k0) v(xphase0.xdut.k1) v(xphase0.xdut.m0) v(xphase0.xdut.m1) v(xphase0.xdut.a) v(xphase0.xdut.rst) v(xphase0.xright.s0) v(xphase0.xright.s1) v(xphase0.xright.k0) v(xphase0.xright.k1) v(xphase0.xright.m0) v(xphase0.xright.m1) v(xphase0.xright.a) v(xphase0.xright.rst)
+
+* the nine further rings of the greatest load, one file each
+if phase_count > 1
+  foreach phase 1 2 3 4 5 6 7 8 9
+    wrdata waves_{$phase} v(xphase{$phase}.ls0) v(xphase{$phase}.ls1) v(xphase{$phase}.lr0) v(xphase{$phase}.lr1) v(xphase{$phase}.rs0) v(xphase{$phase}.rs1) v(xphase{$phase}.rr0) v(xphase{$phase}.rr1) v(xphase{$phase}.xleft.s0) v(xphase{$phase}.xleft.s1) v(xphase{$phase}.xdut.a) v(xphase{$phase}.xdut.s0) v(xphase{$phase}.xdut.s1) v(xphase{$phase}.xright.a)
+    wrdata gates_{$phase} v(xphase{$phase}.xleft.s0) v(xphase{$phase}.xleft.s1) v(xphase{$phase}.xleft.k0) v(xphase{$phase}.xleft.k1) v(xphase{$phase}.xleft.m0) v(xphase{$phase}.xleft.m1) v(xphase{$phase}.xleft.a) v(xphase{$phase}.xleft.rst) v(xphase{$phase}.xdut.s0) v(xphase{$phase}.xdut.s1) v(xphase{$phase}.xdut.k0) v(xphase{$phase}.xdut.k1) v(xphase{$phase}.xdut.m0) v(xphase{$phase}.xdut.m1) v(xphase{$phase}.xdut.a) v(xphase{$phase}.xdut.rst) v(xphase{$phase}.xright.s0) v(xphase{$phase}.xright.s1) v(xphase{$phase}.xright.k0) v(xphase{$phase}.xright.k1) v(xphase{$phase}.xright.m0) v(xphase{$phase}.xright.m1) v(xphase{$phase}.xright.a) v(xphase{$phase}.xright.rst)
+  end
+end
 
 * Conductance in S and leakage in A, each per um of width.
 dc vtable 0 $&supply 5m

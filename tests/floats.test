@@ -277,4 +277,75 @@ test floats-5.4 {no files named} -body {
     script
 } -result {2 {} {usage: tclsh bench/floats.tcl RUN_LOG GATES TABLES SIZES}}
 
+# ----------------------------------------------------------------------------
+# Rings of the greatest load
+# ----------------------------------------------------------------------------
+
+# the gate waveform file of a case as ring INDEX of the bench writes it
+proc as_ring {name index} {
+    set lines [split [read_text [file join $::cases ${name}_gates.out]] \n]
+    set header [regsub -all {v\(} [lindex $lines 0] "v(xphase$index."]
+    join [list $header {*}[lrange $lines 1 end]] \n
+}
+
+# rounded figures of a log with the given ring count over the cases' rings
+proc ring_figures {phases first further keys} {
+    lassign [paths $first] log gates tables sizes_path
+    set log [string map [list "phases = 1" "phases = $phases"] [read_text $log]]
+    set texts {}
+    set index 0
+    foreach name $further {
+        lappend texts [as_ring $name [incr index]]
+    }
+    set figures [floats::figures $log [read_text $gates] [read_text $tables] $sizes_path {*}$texts]
+    set result {}
+    foreach key $keys {
+        lappend result $key [format %.4f [dict get $figures $key]]
+    }
+    return $result
+}
+
+test floats-6.1 {a further ring with the least rail} -body {
+    ring_figures 2 base rail0_least {floats_us floats_l0_us floats_l1_us floats_ring floats_at_ns}
+} -result {floats_us 30.0000 floats_l0_us 30.0000 floats_l1_us 35.0000 floats_ring 1.0000 floats_at_ns 1.5000}
+
+test floats-6.2 {the same rings in the other order} -body {
+    ring_figures 2 rail0_least {base} {floats_us floats_l0_us floats_l1_us floats_ring}
+} -result {floats_us 30.0000 floats_l0_us 30.0000 floats_l1_us 35.0000 floats_ring 0.0000}
+
+test floats-6.3 {each rail's least from its own ring} -body {
+    ring_figures 3 base {rail0_least rail1_least} {floats_us floats_l0_us floats_l1_us floats_ring floats_at_ns}
+} -result {floats_us 30.0000 floats_l0_us 30.0000 floats_l1_us 30.0000 floats_ring 1.0000 floats_at_ns 1.5000}
+
+test floats-6.4 {the log gives two rings and one gate file is read} -body {
+    ring_figures 2 base {} {floats_us}
+} -returnCodes error -result {the log gives 2 rings, and 1 gate files were read}
+
+test floats-6.5 {a ring count that is not whole} -body {
+    ring_figures 2.5 base {base} {floats_us}
+} -returnCodes error -result {phases is 2.5, not a whole number}
+
+test floats-6.6 {a further ring's column without its instance} -body {
+    lassign [paths base] log gates tables sizes_path
+    set log [string map {"phases = 1" "phases = 2"} [read_text $log]]
+    floats::figures $log [read_text $gates] [read_text $tables] $sizes_path [read_text $gates]
+} -returnCodes error -match glob -result {gates_1: the column v(x*) is not of xphase1}
+
+test floats-6.7 {the script reads the further rings beside the first ring's file} -setup {
+    set folder [exec mktemp -d]
+    lassign [paths base] log gates tables sizes
+    set channel [open $folder/run.log w]
+    puts -nonewline $channel [string map {"phases = 1" "phases = 2"} [read_text $log]]
+    close $channel
+    file copy $gates $folder/gates
+    set channel [open $folder/gates_1 w]
+    puts -nonewline $channel [as_ring rail1_least 1]
+    close $channel
+} -body {
+    lassign [script $folder/run.log $folder/gates $tables $sizes] status output message
+    list $status [lsearch -all -inline -regexp [split $output \n] {^floats_(us|ring) }] $message
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{floats_us            = 30} {floats_ring          = 1}} {}}
+
 cleanupTests

@@ -130,4 +130,39 @@ test log-3.8 {a missing file} -body {
     benchlog::report bench.tcl [list [file join $root tests cases protocol absent_log.out]] [fixed margin 0.05]
 } -output {} -errorOutput "*absent_log.out: couldn't open *" -match glob -result 1
 
+# ----------------------------------------------------------------------------
+# Files of the further rings
+# ----------------------------------------------------------------------------
+
+# the further ring files named for a log of the given text
+proc rings_of {text} {
+    set path [exec mktemp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set result [benchlog::rings $path /run/waves]
+    file delete $path
+    return $result
+}
+
+test log-4.1 {three rings name two further files} -body {
+    rings_of "phases = 3\n"
+} -result {/run/waves_1 /run/waves_2}
+
+test log-4.2 {one ring names none} -body {
+    rings_of "phases = 1\n"
+} -result {}
+
+test log-4.3 {a hundred rings, and one more} -body {
+    list [llength [rings_of "phases = 100\n"]] [rings_of "phases = 101\n"]
+} -result {99 {}}
+
+test log-4.4 {a count that is not whole, garbled or missing names none} -body {
+    list [rings_of "phases = 2.5\n"] [rings_of "phases = 2O\n"] [rings_of "load = 1\n"]
+} -result {{} {} {}}
+
+test log-4.5 {a log that cannot be read names none} -body {
+    benchlog::rings /nonexistent/run.log /run/waves
+} -result {}
+
 cleanupTests

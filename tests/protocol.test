@@ -391,8 +391,8 @@ test protocol-6.6 {a missing waveform file of the aligned copy} -body {
 
 test protocol-6.7 {the script prints the hold and pulse-width figures} -body {
     lassign [script {*}[paths base]] status output message
-    list $status [lrange [split $output \n] end-9 end] $message
-} -match glob -result {0 {{hold_margin          = 0.3} {pw_active_ps         = 290} {pw_active_up_ps      = 430} {pw_active_down_ps    = 290} {pw_active_noise      = 0.3} {aligned_skew_ps      = *e-13} {pw_inactive_ps       = 590} {pw_inactive_up_ps    = 1720} {pw_inactive_down_ps  = 590} {pw_inactive_noise    = 0.2}} {}}
+    list $status [lrange [split $output \n] end-14 end] $message
+} -match glob -result {0 {{hold_margin          = 0.3} {hold_ring            = 0} {pw_active_ps         = 290} {pw_active_ring       = 0} {pw_active_up_ps      = 430} {pw_active_down_ps    = 290} {pw_inactive_ps       = 590} {pw_inactive_ring     = 0} {pw_inactive_up_ps    = 1720} {pw_inactive_down_ps  = 590} {pw_inactive_noise    = 0.2} {pw_inactive_noise_ring = 0} {pw_active_noise      = 0.3} {aligned_skew_ps      = *e-13} {rings                = 1}} {}}
 
 # ----------------------------------------------------------------------------
 # Hold and pulse widths of a case with round numbers
@@ -612,5 +612,165 @@ test protocol-11.2 {the pull-up's threshold device has the driver's width and 10
 test protocol-11.3 {a size missing from the size table} -body {
     size wn_none
 } -returnCodes error -result {sizes.tcl has no wn_none}
+
+# ----------------------------------------------------------------------------
+# Rings of the greatest load
+# ----------------------------------------------------------------------------
+
+# the waveform file of a case as ring INDEX of the bench writes it, every
+# column but the scale under the ring's instance
+proc as_ring {name index} {
+    set text [read_text [file join $::cases ${name}_waves.out]]
+    set lines [split $text \n]
+    set header [regsub -all {v\(} [lindex $lines 0] "v(xphase$index."]
+    join [list $header {*}[lrange $lines 1 end]] \n
+}
+
+# figures of a log with the given ring count, the first ring from one case
+# and the further rings from others
+proc ring_figures {phases first args} {
+    lassign [paths $first] log waves aligned
+    set log [string map [list "phases = 1" "phases = $phases"] [read_text $log]]
+    set further {}
+    set index 0
+    foreach name $args {
+        lappend further [as_ring $name [incr index]]
+    }
+    protocol::figures $log [read_text $waves] [read_text $aligned] {*}$further
+}
+
+proc pick {figures keys} {
+    set result {}
+    foreach key $keys {
+        set value [dict get $figures $key]
+        if {![string is integer $value]} {
+            set value [format %.4f $value]
+        }
+        lappend result $key $value
+    }
+    return $result
+}
+
+test protocol-12.1 {a further ring whose rail peaks just under 95% of VDD sets the swing row} -body {
+    pick [ring_figures 2 base swing_band_past] {swing_margin swing_ring rings}
+} -result [list swing_margin [format %.4f [expr {-[past swing_band_past swing_margin]}]] swing_ring 1 rings 2]
+
+test protocol-12.2 {the same rings in the other order} -body {
+    lassign [paths base] log
+    set log [string map {"phases = 1" "phases = 2"} [read_text $log]]
+    set waves [read_text [file join $cases swing_band_past_waves.out]]
+    pick [protocol::figures $log $waves [read_text [file join $cases base_aligned.out]] [as_ring base 1]] \
+        {swing_margin swing_ring}
+} -result [list swing_margin [format %.4f [expr {-[past swing_band_past swing_margin]}]] swing_ring 0]
+
+test protocol-12.3 {the pull-down 1 ps early on the third ring sets the no-fight row} -body {
+    pick [ring_figures 3 base base fight_past] {fight_ps fight_ring}
+} -result {fight_ps -1.0000 fight_ring 2}
+
+test protocol-12.4 {rings that agree give the first ring's figures} -body {
+    set one [figures base]
+    set three [ring_figures 3 base base base]
+    set differing {}
+    dict for {name value} $one {
+        if {$value != [dict get $three $name]} {
+            lappend differing $name
+        }
+    }
+    list $differing [dict get $three rings]
+} -result {rings 3}
+
+test protocol-12.5 {least over rings: unequal values in both orders, and a tie} -body {
+    list [protocol::least_over {{fight_ps 2 other 5} {fight_ps 1 other 6}}] \
+        [protocol::least_over {{fight_ps 1 other 6} {fight_ps 2 other 5}}] \
+        [protocol::least_over {{fight_ps 1} {fight_ps 1}}]
+} -result {{fight_ps 1 fight_ring 1 other 5} {fight_ps 1 fight_ring 0 other 5} {fight_ps 1 fight_ring 0}}
+
+test protocol-12.6 {a ring that lacks a figure} -body {
+    protocol::least_over {{fight_ps 2 other 5} {fight_ps 1}}
+} -returnCodes error -result {ring 1 gives no other}
+
+test protocol-12.7 {the log gives two rings and one file is read} -body {
+    ring_figures 2 base
+} -returnCodes error -result {the log gives 2 rings, and 1 waveform files were read}
+
+test protocol-12.8 {the log gives one ring and two files are read} -body {
+    ring_figures 1 base base
+} -returnCodes error -result {the log gives 1 rings, and 2 waveform files were read}
+
+test protocol-12.9 {a ring count that is not whole, or below one} -body {
+    list [catch {ring_figures 1.5 base} one] $one [catch {ring_figures 0 base} two] $two
+} -result {1 {phases is 1.5, not a whole number} 1 {phases is 0.0, not at least 1}}
+
+test protocol-12.10 {a log without a ring count} -body {
+    lassign [paths base] log waves aligned
+    protocol::figures [string map {"phases = 1\n" ""} [read_text $log]] [read_text $waves] [read_text $aligned]
+} -returnCodes error -result {the log holds no line for phases}
+
+test protocol-12.11 {a further ring's column without its instance} -body {
+    lassign [paths base] log waves aligned
+    set log [string map {"phases = 1" "phases = 2"} [read_text $log]]
+    protocol::figures $log [read_text $waves] [read_text $aligned] [read_text $waves]
+} -returnCodes error -result {ring 1: the column v(agg) is not of xphase1}
+
+test protocol-12.12 {a further ring's file of another instance} -body {
+    lassign [paths base] log waves aligned
+    set log [string map {"phases = 1" "phases = 2"} [read_text $log]]
+    protocol::figures $log [read_text $waves] [read_text $aligned] [as_ring base 2]
+} -returnCodes error -match glob -result {ring 1: the column v(xphase2.*) is not of xphase1}
+
+test protocol-12.13 {a garbled further ring} -body {
+    ring_figures 2 base garbled
+} -returnCodes error -match glob -result {ring 1: line * of the waveform file holds *}
+
+test protocol-12.14 {a column named twice once its instance is read off} -body {
+    protocol::ring [dict create time {0 1} v(xphase0.ls0) {0 1} v(ls0) {1 0}] xphase0 0
+} -returnCodes error -result {the waveform file holds v(ls0) twice}
+
+test protocol-12.15 {the script reads the further rings beside the first ring's file} -setup {
+    set folder [exec mktemp -d]
+    lassign [paths base] log waves aligned
+    set channel [open $folder/run.log w]
+    puts -nonewline $channel [string map {"phases = 1" "phases = 3"} [read_text $log]]
+    close $channel
+    file copy $waves $folder/waves
+    foreach index {1 2} {
+        set channel [open $folder/waves_$index w]
+        puts -nonewline $channel [as_ring [expr {$index == 2 ? "swing_band_past" : "base"}] $index]
+        close $channel
+    }
+} -body {
+    lassign [script $folder/run.log $folder/waves $aligned] status output message
+    list $status [lsearch -all -inline -regexp [split $output \n] {^(swing_ring|rings) }] $message
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{swing_ring           = 2} {rings                = 3}} {}}
+
+test protocol-12.16 {the script with a further ring's file missing} -setup {
+    set folder [exec mktemp -d]
+    lassign [paths base] log waves aligned
+    set channel [open $folder/run.log w]
+    puts -nonewline $channel [string map {"phases = 1" "phases = 2"} [read_text $log]]
+    close $channel
+    file copy $waves $folder/waves
+} -body {
+    lassign [script $folder/run.log $folder/waves $aligned] status output message
+    list $status $output [string match "*waves_1*no such file*" $message]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {} 1}
+
+# ten aggressor starts, 0.19 ns apart from 0.50 ns, cover the 1.9 ns period
+test protocol-12.17 {the deck's aggressors start a tenth of their period apart} -body {
+    set deck [read_text [file join $root bench protocol_sstfb.sp]]
+    set starts {}
+    set periods {}
+    foreach {-> start period} [regexp -all -inline -line {^Vagg\d*\s+\S+\s+0\s+pulse\(0 \{vdd\} (\S+)n 125p 125p 0.825n (\S+)n\)} $deck] {
+        lappend starts $start
+        lappend periods $period
+    }
+    set steps [lmap later [lrange $starts 1 end] earlier [lrange $starts 0 end-1] {format %.2f [expr {$later - $earlier}]}]
+    list [llength $starts] [lsort -unique $periods] [lsort -unique $steps] [lindex $starts 0] \
+        [regexp {phase_count = \{load > 0 \? 10 : 1\}} $deck]
+} -result {10 1.9 0.19 0.5 1}
 
 cleanupTests

@@ -49,6 +49,7 @@ BASE_LOG = """Circuit: * protocol_sstfb: three stages of st_sstfb_1 on loaded ch
 No. of Data Rows : 41
 supply = 1
 load = 1
+phases = 1
 vtp = 0.3
 table_vds = 0.05
 table_long = 0.4

@@ -155,6 +155,7 @@ No. of Data Rows : 61
 supply = 1
 load = 1
 transactions = 2
+phases = 1
 reset_release = 1e-9
 reset_window = 4e-9
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
