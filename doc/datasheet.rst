@@ -22,6 +22,9 @@ tt     mos_tt  1.20 V  25 C
 ss     mos_ss  1.08 V  125 C
 ====== ======= ======= ============
 
+Nothing is claimed at other supplies, temperatures or process models.
+st_c2_1 fails to fall at the fs models at 1.08 V and -40 C.
+
 The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_gasp_1,
 st_tap_1 and st_fill_1. The dynamic single-track buffer, the completion
 detectors and the remaining C-element follow, and every one of them stands
@@ -826,7 +829,12 @@ the first is crossed (R0 to L1, R1 to L0), so the one token changes value on
 every lap and the stage under test passes 0 and 1 in turn. The deck holds
 two further copies of the ring, one that starts full and is reset and one
 whose rails each couple to an aggressor of their own, as well as single
-devices for the threshold voltages and the rail conductance tables.
+devices for the threshold voltages and the rail conductance tables. At the
+greatest load it also holds nine more copies of the main ring, each with a
+free-running aggressor of its own whose first edge comes 0.19 ns after the
+one before, so the ten first edges from 0.50 ns to 2.21 ns cover the
+aggressor's 1.9 ns period. Every row taken on the main ring is then the
+least over the ten rings.
 bench/protocol.tcl and bench/floats.tcl read the log and the waveform files
 and print the figures.
 
@@ -918,7 +926,9 @@ rail. B-sources in the bench start each aggressor edge at a pulse end of that
 rail's drivers, falling when a pull-up ends and rising when a pull-down ends,
 and bench/protocol.tcl fails the run when an edge of a counted transaction
 starts more than 10 ps from its pulse end. The other rows use the
-free-running aggressor, whose period is unrelated to the ring's.
+free-running aggressors, whose period is unrelated to the ring's. The reset
+row is judged on its one copy, whose aggressor starts at 0.50 ns, since its
+rails are held through ten aggressor periods after the release.
 
 Never floats sums, at every time step from the first pull-up that turns on
 after the initial conditions, the conductance of every path from a rail to
@@ -940,28 +950,35 @@ held rail, over the band.
 4.5.2 Figures
 ~~~~~~~~~~~~~
 
-The figures are listed below. Each column is one run at commit e6f421f,
+The figures are listed below. Each column is one run at commit 3f26a28,
 ``signoff sim signoff/stlib.toml protocol_sstfb --corner CORNER --at
 load=LOAD``, on the netlist that signoff extracts from the layout of the
-sizes in section 3.4. Margins are fractions of VDD. sstfb_vtn, sstfb_vtp and
-sstfb_floats_leakage are stretch rows, and the figures marked none have no
-row.
+sizes in section 3.4. Margins are fractions of VDD. At the greatest load a
+figure of the ring is the least over the ten rings, and the row below it
+gives the first edge of the aggressor of the ring that set it. sstfb_vtn,
+sstfb_vtp and sstfb_floats_leakage are stretch rows, and the figures marked
+none have no row.
 
 ================== ======================= ========== ========== ========== ==========
 figure             row                     tt, least  tt,        ss, least  ss,
                                                       greatest              greatest
 ================== ======================= ========== ========== ========== ==========
-reset_margin       sstfb_reset             0.0167     0.0167     0.0172     0.0172
-fight_ps           sstfb_no_fight          24.3       13.2       49.6       13.5
-swing_margin       sstfb_swing             0.0649     0.0067     0.0663     0.0118
-hold_margin        sstfb_hold              0.289      0.227      0.279      0.126
-pw_active_ps       sstfb_pw_active         82.6       -366.5     144.1      -440.7
-pw_active_up_ps    none                    92.1       56.6       152.1      91.9
-pw_active_noise    sstfb_pw_active_noise   0.240      0.061      0.228      0.012
-aligned_skew_ps    none                    4.9        5.1        4.5        4.1
-pw_inactive_ps     sstfb_pw_inactive       117.9      78.6       203.8      126.3
-pw_inactive_noise  sstfb_pw_inactive_noise 0.158      0.143      0.148      0.054
-floats_us          sstfb_never_floats      52.9       52.8       35.0       35.0
+reset_margin       sstfb_reset             0.0167     0.0166     0.0172     0.0171
+fight_ps           sstfb_no_fight          24.3       3.5        49.6       12.3
+first edge         none                               1.64 ns               0.88 ns
+swing_margin       sstfb_swing             0.0649     -0.0606    0.0663     -0.0504
+first edge         none                               1.07 ns               0.69 ns
+hold_margin        sstfb_hold              0.289      0.119      0.279      0.092
+pw_active_ps       sstfb_pw_active         82.6       -1594.7    144.1      -2520.4
+pw_active_up_ps    none                    92.1       -1594.7    152.1      -2520.4
+pw_active_down_ps  none                    82.6       -366.7     144.1      -571.2
+first edge         none                               1.64 ns               0.69 ns
+pw_active_noise    sstfb_pw_active_noise   0.240      0.059      0.228      0.013
+aligned_skew_ps    none                    4.9        5.0        4.5        4.2
+pw_inactive_ps     sstfb_pw_inactive       117.9      -1552.9    203.8      -2474.7
+first edge         none                               1.07 ns               0.69 ns
+pw_inactive_noise  sstfb_pw_inactive_noise 0.158      0.114      0.148      0.043
+floats_us          sstfb_never_floats      52.9       52.8       35.0       34.9
 floats_leakage_us  sstfb_floats_leakage    0.0022     0.0022     0.0296     0.0296
 vtn_v              sstfb_vtn               0.380      0.380      0.367      0.367
 vtp_v              sstfb_vtp               0.383      0.383      0.377      0.377
@@ -969,20 +986,35 @@ inv_lo_v           none                    0.550      0.550      0.483      0.48
 inv_hi_v           none                    0.607      0.607      0.560      0.560
 ================== ======================= ========== ========== ========== ==========
 
-Every row holds at both corners and loads except sstfb_pw_active at the
-greatest load, which stands on signoff/pending with its figures. The
-pull-up's part holds, and the receiver's pull-down fails on channel R alone.
-That pulse lasts while A is above Vtn and is ended by the receiver's own
-output (S, R, B, S, A), not by the rail that it discharges. The receiver of
-channel R drives the unloaded channel back to the first stage, so its pulse
-lasts 339 to 381 ps at ss. In five of its six transactions it ends with the
-sender's end of the rail at 0.19 to 0.30 V, and the sender's hold-low
-finishes the swing up to 441 ps later. The receiver of channel L drives a loaded channel, and its
-pulse of 511 to 640 ps at ss finishes the rail. The reference names the same
-limit of the template, a fixed pulse width of three transitions that bounds
-the load on the output channel ("Theory, Implementations and Applications
-of Single-Track Designs", section 1.2). A pulse timed by the input rail is
-not built.
+Every row holds at both corners at the least load. At the greatest load
+sstfb_swing, sstfb_pw_active and sstfb_pw_inactive fail at both corners, and
+they stand on signoff/pending with these figures. The other rows hold there.
+
+Swing and pulse width inactive fail when an aggressor edge falls against
+the rising rail in the last 100 to 200 ps of the sender's pull-up pulse. The
+pulse is ended by the rail itself (S, R, B), so it ends before the driver
+has restored the bump that the edge takes back (section 4.5.4). The
+hold-high alone then lifts the rail, with a time constant of about 450 ps
+at tt and 660 ps at ss (its conductance in section 4.5.3 on the 29.7 fF
+rail), while the receiver's pull-down turns on 10 to 165 ps after the
+pull-up turns off (ring of the first edge at 1.07 ns, tt). At tt, with the first edge at 1.07 ns, R1 peaks at
+1.067 V (0.89 of VDD) before it is taken. The receiver's end then passes
+90% of VDD only in a later transaction, which sets pw_inactive_ps and the
+pull-up part of pw_active_ps at these phases. The tokens still pass in
+order at every phase. At tt a rail whose pulse meets no such edge peaks at
+0.96 to 0.98 of VDD.
+
+The receiver's pull-down part of sstfb_pw_active fails at every phase, on
+channel R alone. That pulse lasts while A is above Vtn and is ended by the
+receiver's own output (S, R, B, S, A), not by the rail that it discharges.
+The receiver of channel R drives the unloaded channel back to the first
+stage, so its pulse is short, and it ends with the sender's end of the rail
+at 0.19 to 0.30 V. The sender's hold-low finishes the swing later. The
+receiver of channel L drives a loaded channel, and its longer pulse
+finishes the rail. The reference names the same limit of the template, a
+fixed pulse width of three transitions that bounds the load on the output
+channel ("Theory, Implementations and Applications of Single-Track
+Designs", section 1.2). A pulse timed by the input rail is not built.
 
 At the least load, fight_ps and pw_inactive_ps come from the first counted
 transaction on channel R, which follows the initial conditions. The later
@@ -996,7 +1028,7 @@ rail are races of equal transition count, so the sizes skew them. A strong
 NOR pull-down (wn_rcd) and precharge (wp_pre) end the sender's pull-up
 early, a wide NAND pull-down (wn_scd) ends A early, and a narrow NOR pull-up
 (wp_rcd) re-arms the sender late. The drivers (wp_drive, wn_drive) finish a
-loaded rail within these shorter pulses. The hold-high (wp_hold) carries a
+loaded rail within these shorter pulses, except where the cases above fail. The hold-high (wp_hold) carries a
 rail through the hand-over, where A rising towards its threshold weakens
 XP13 and XP14, and the least rail conductance falls there (4.43 ns at ss and
 the least load, 6 ps before A passes Vtn). The hold-low (wn_hold) keeps the
@@ -1016,10 +1048,14 @@ tt.
 The figures below were each worked out once apart from the reader, from the
 printed rows of the run's waveform files (waves, aligned, thresholds,
 tables) at the worst instant or by a second simulation. Each comparison
-names the column of section 4.5.2 whose run it used, and a crossing time is
-interpolated between the two printed samples on either side of it. A noise
-margin is the printed voltage less the limit of the noise margin, over VDD,
-with the switching points of the same run. The comparisons are listed below.
+names the corner and load of its run, and a crossing time is interpolated
+between the two printed samples on either side of it. The runs are those of
+commit e6f421f, which held the main ring alone, so a figure at the
+greatest load is that of the ring whose aggressor starts at 0.50 ns. The
+row marked 3f26a28 is worked out on the ring that the run of section 4.5.2
+names for its least. A noise margin is the printed voltage less the limit
+of the noise margin, over VDD, with the switching points of the same run.
+The comparisons are listed below.
 
 ================== ============ ============ ============ ========== ================================================
 figure             run          bench        worked out   difference worked out from
@@ -1041,6 +1077,10 @@ pw_active_up_ps    tt, least    92.06 ps     92.06 ps     0          RR1 through
                                                                      the stage under test off at 1604.77 ps
 swing_margin       tt, greatest 0.0067106    0.0067106    0          highest LS1 of the high phase from 3.398 to
                                                                      3.770 ns, 1.148053 V at 3.657 ns
+swing_margin       tt, greatest -0.0606212   -0.0606212   0          lowest peak of a high phase over every rail
+                   3f26a28                                           of the ring of the first edge at 1.07 ns,
+                                                                     RR1 from 1.962 to 2.310 ns, 1.067255 V at
+                                                                     2.210 ns
 hold_margin        ss, greatest 0.126447     0.126447     0          LR0 at the capture of 7.2540 ns, 0.912546 V,
                                                                      during an aggressor fall
 pw_inactive_ps     tt, greatest 78.65 ps     78.65 ps     0          RR1 through 90% of VDD at 477.02 ps, A of the
@@ -1077,10 +1117,9 @@ extracted receiver at rest, joined by the greatest load, with the aggressor's
 100 ps edge. With the hold-low holder of R0 (XN10) taken out, the rail has
 no path to a supply, and it starts that run at 0 V. The pins were measured
 by an AC analysis at 1 GHz of one extracted stage at rest, with and without
-its extracted wiring capacitors.
-The netlist is that of the runs of section 4.5.2 (commit e6f421f), and the
-last row is read from the rails of those runs' reset copy at the greatest
-load. The figures of both corners are listed below.
+its extracted wiring capacitors. The netlist is that of the runs of commit
+e6f421f in section 4.5.3, and the last row is read from the rails of those
+runs' reset copy at the greatest load. The figures of both corners are listed below.
 
 ======================================== =============== ===============
 quantity                                 tt              ss

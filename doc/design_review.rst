@@ -178,7 +178,20 @@ U5   A tri-state buffer released through a          medium   Each converter chan
      the FIFO's converters would fight.                      bench of converter, slices and converter.
 ==== ============================================== ======== ============================================== ==============================================
 
-5 CI time on two cores
+5 Finding of a later bench
+==========================
+
+The protocol bench at the greatest load gave the finding below.
+
+==== ============================================== ======== ============================================== ==============================================
+id   failing case                                   severity fix                                            covered by
+==== ============================================== ======== ============================================== ==============================================
+W1   One free-running aggressor never fell late in  medium   Ten rings whose aggressors start 0.19 ns       stlib:spec:sstfb_swing and
+     a pull-up's pulse, where its edge leaves the            apart.                                         stlib:spec:sstfb_pw_inactive on
+     rail short of its band.                                                                                signoff/pending.
+==== ============================================== ======== ============================================== ==============================================
+
+6 CI time on two cores
 ======================
 
 CI was run on a fresh clone pinned to two cores (``taskset -c 0,1 bash
