@@ -1119,7 +1119,8 @@ no path to a supply, and it starts that run at 0 V. The pins were measured
 by an AC analysis at 1 GHz of one extracted stage at rest, with and without
 its extracted wiring capacitors. The netlist is that of the runs of commit
 e6f421f in section 4.5.3, and the last row is read from the rails of those
-runs' reset copy at the greatest load. The figures of both corners are listed below.
+runs' reset copy at the greatest load. The figures of both corners are
+listed below.
 
 ======================================== =============== ===============
 quantity                                 tt              ss
@@ -1596,13 +1597,13 @@ half loop                            1.315 ns      0.844 ns
 6 Sign-off
 ==========
 
-The sign-off run of ``bash .ci/run`` at commit 4bae50f (``signoff run
+The sign-off run of ``bash .ci/run`` at commit b698805 (``signoff run
 signoff/stlib.toml``, signoff 1.6c, pinned to two cores) judged the six
 cells, the ring and protocol benches and the routed block. Its checks and
 their outcomes are given below. The failing items (the Liberty of
-st_sstfb_1 and st_gasp_1 and the protocol row sstfb_pw_active at the
-greatest load) stand on signoff/pending, so the verdict in CI is SIGNOFF
-OPEN.
+st_sstfb_1 and st_gasp_1, and the protocol rows sstfb_swing,
+sstfb_pw_active and sstfb_pw_inactive at the greatest load) stand on
+signoff/pending, so the verdict in CI is SIGNOFF OPEN.
 
 ========= ======== ============================================================
 check     items    outcome
@@ -1617,9 +1618,10 @@ logic     11 of 11 pass, both C-elements at tt and ss, st_sstfb_1 by
                    ring_sstfb_three and st_gasp_1 by ring_gasp_four
 liberty   30 of 34 open, st_sstfb_1 and st_gasp_1 have no Liberty yet
 arcs      62 of 62 pass, both C-elements at tt and ss
-spec      32 of 33 every ring row and the reset row of st_gasp_1 pass; every
-                   protocol row of st_sstfb_1 passes but sstfb_pw_active,
-                   open at the greatest load
+spec      30 of 33 every ring row and the reset row of st_gasp_1 pass; every
+                   protocol row of st_sstfb_1 passes but sstfb_swing,
+                   sstfb_pw_active and sstfb_pw_inactive, open at the
+                   greatest load
 rebuilt   9 of 9   pass, committed LEF, Liberty and Verilog equal the build
 routed    8 of 8   pass, fifo_bd uses every row cell as drawn, DRC and LVS clean
 lock      2 of 2   pass

@@ -197,25 +197,28 @@ W1   One free-running aggressor never fell late in  medium   Ten rings whose agg
 CI was run on a fresh clone pinned to two cores (``taskset -c 0,1 bash
 .ci/run``, empty HOME). Each step's time, as the CI log printed it, is given
 below for the landing before the ring bench was split (commit e6f421f), for
-the split (commit 09cc6e7) and for the library with st_gasp_1, its ring
-bench, its reset row and its lane in the block (commit 4bae50f). The total
-is far below the 50 minutes at which counts are cut, and the faults counted
-so far are one of the 11 budgeted.
+the split (commit 09cc6e7), for the library with st_gasp_1, its ring
+bench, its reset row and its lane in the block (commit 4bae50f), and for
+the protocol bench with ten rings at the greatest load (commit b698805).
+In the last run other jobs shared the two cores during the tests, the
+rebuild and the block. The total is far below the 50 minutes at which
+counts are cut, and the faults counted so far are one of the 11 budgeted.
 
-=========== =========== =========== =========== ==========================================
-step        e6f421f     09cc6e7     4bae50f     contains at 4bae50f
-=========== =========== =========== =========== ==========================================
-install     0 s         0 s         1 s         packages present, tools found
-tests       42.7 s      52.4 s      57.9 s      707 unit tests, a full build in a copy
-                                                among them
-rebuild     30.3 s      33.6 s      33.1 s      every view, with 29.5 s of
-                                                characterisation
-pincheck    0.1 s       0.1 s       0.1 s       15 pins of six cells
-block       4.0 s       4.1 s       9.8 s       flow and GDS merge of fifo_bd, 671
-                                                instances
-routecheck  0.0 s       0.0 s       0.0 s       456 signal pins
-gatelevel   0.0 s       0.0 s       0.0 s       96 bytes through the routed block
-signoff     397.3 s     179.1 s     208.6 s     every check; spec 207 s of it, with 16
-                                                ring runs and 8 protocol runs
-total       475 s       270 s       311 s
-=========== =========== =========== =========== ==========================================
+=========== =========== =========== =========== =========== ==========================================
+step        e6f421f     09cc6e7     4bae50f     b698805     contains at b698805
+=========== =========== =========== =========== =========== ==========================================
+install     0 s         0 s         1 s         0 s         packages present, tools found
+tests       42.7 s      52.4 s      57.9 s      159.5 s     736 unit tests, a full build in a copy
+                                                            among them
+rebuild     30.3 s      33.6 s      33.1 s      90.9 s      every view, with 79.7 s of
+                                                            characterisation
+pincheck    0.1 s       0.1 s       0.1 s       0.4 s       15 pins of six cells
+block       4.0 s       4.1 s       9.8 s       30.2 s      flow and GDS merge of fifo_bd, 671
+                                                            instances
+routecheck  0.0 s       0.0 s       0.0 s       0.2 s       456 signal pins
+gatelevel   0.0 s       0.0 s       0.0 s       0.2 s       96 bytes through the routed block
+signoff     397.3 s     179.1 s     208.6 s     879.5 s     every check; spec 876 s of it, with 16
+                                                            ring runs and 8 protocol runs, two of
+                                                            them of ten rings
+total       475 s       270 s       311 s       1162 s
+=========== =========== =========== =========== =========== ==========================================

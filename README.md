@@ -2,7 +2,7 @@
 
 orrery-slice is a library of single-track asynchronous cells for the IHP SG13G2 process: C-elements, static and dynamic single-track full buffers, GasP stages and completion detectors. Every cell is a full-custom bit slice drawn by a Tcl generator in Magic on the kit's CoreSite, so slices abut the kit's sg13g2_stdcell gates and route with them in OpenROAD. Each slice is extracted, simulated in ngspice at the kit's typical and slow corners and characterised into Liberty.
 
-The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_gasp_1, st_tap_1 and st_fill_1. The two C-elements are characterised into Liberty at tt and ss. The static single-track full buffer st_sstfb_1 is judged by its nine-stage ring bench, one run per token count, and by a three-stage protocol bench that runs every row of the single-track protocol at tt, ss and two channel loads. The GasP stage st_gasp_1 is judged by its own nine-stage ring bench and by the reset row of its protocol bench. The datasheet (doc/datasheet.rst) gives the slice plan, ports, sizes, areas, delays and leakage. Every cell, view and bench that is not built yet has a row on signoff/pending.
+The cells drawn so far are st_c2_1, st_ac2_1, st_sstfb_1, st_gasp_1, st_tap_1 and st_fill_1. The two C-elements are characterised into Liberty at tt and ss. The static single-track full buffer st_sstfb_1 is judged by its nine-stage ring bench, one run per token count, and by a three-stage protocol bench that runs every row of the single-track protocol at tt, ss and two channel loads, with ten phases of the aggressor at the greatest load. The GasP stage st_gasp_1 is judged by its own nine-stage ring bench and by the reset row of its protocol bench. The datasheet (doc/datasheet.rst) gives the slice plan, ports, sizes, areas, delays and leakage. Every cell, view and bench that is not built yet has a row on signoff/pending.
 
 ## Use
 
