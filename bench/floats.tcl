@@ -226,12 +226,7 @@ proc floats::figures {log gates_text tables_text sizes_path args} {
             error "$name is [set $name], not above zero"
         }
     }
-    if {$phases != round($phases)} {
-        error "phases is $phases, not a whole number"
-    }
-    if {[llength $args] + 1 != $phases} {
-        error "the log gives [expr {int($phases)}] rings, and [expr {[llength $args] + 1}] gate files were read"
-    }
+    benchlog::ring_count $phases [expr {[llength $args] + 1}] gate
     set sizes [sizes $sizes_path]
     if {abs($table_long - [dict get $sizes l_hold]) > 1e-6} {
         error "the long table devices are $table_long um long, not l_hold = [dict get $sizes l_hold] um"

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval benchlog {
-    namespace export lines value number report rings
+    namespace export lines value number report rings ring_count
 }
 
 # every "name = value" line and every failed measure of a log; returns a dict
@@ -69,6 +69,20 @@ proc benchlog::rings {log_path path} {
         lappend result ${path}_$index
     }
     return $result
+}
+
+# an error unless the ring count of a log is whole, at least 1 and equal to
+# the count of files of the given kind that were read
+proc benchlog::ring_count {phases read kind} {
+    if {$phases != round($phases)} {
+        error "phases is $phases, not a whole number"
+    }
+    if {$phases < 1} {
+        error "phases is $phases, not at least 1"
+    }
+    if {$read != $phases} {
+        error "the log gives [expr {int($phases)}] rings, and $read $kind files were read"
+    }
 }
 
 # a bench script's command line: reads the files of paths, passes their texts

@@ -810,17 +810,10 @@ proc protocol::figures {log text aligned_text args} {
             error "$name is [set $name], not above zero"
         }
     }
-    foreach name {transactions phases} {
-        if {[set $name] != round([set $name])} {
-            error "$name is [set $name], not a whole number"
-        }
+    if {$transactions != round($transactions)} {
+        error "transactions is $transactions, not a whole number"
     }
-    if {$phases < 1} {
-        error "phases is $phases, not at least 1"
-    }
-    if {[llength $args] + 1 != $phases} {
-        error "the log gives [expr {int($phases)}] rings, and [expr {[llength $args] + 1}] waveform files were read"
-    }
+    benchlog::ring_count $phases [expr {[llength $args] + 1}] waveform
     set waves [waves $text]
     set first [ring $waves xphase0 0]
 

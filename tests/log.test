@@ -165,4 +165,15 @@ test log-4.5 {a log that cannot be read names none} -body {
     benchlog::rings /nonexistent/run.log /run/waves
 } -result {}
 
+test log-4.6 {a ring count that matches the files read} -body {
+    benchlog::ring_count 3.0 3 gate
+} -result {}
+
+test log-4.7 {a ring count of zero, a fraction, and one file too many or too few} -body {
+    lmap arguments {{0.0 1} {2.5 2} {2.0 3} {2.0 1}} {
+        catch {benchlog::ring_count {*}$arguments gate} message
+        set message
+    }
+} -result {{phases is 0.0, not at least 1} {phases is 2.5, not a whole number} {the log gives 2 rings, and 3 gate files were read} {the log gives 2 rings, and 1 gate files were read}}
+
 cleanupTests
